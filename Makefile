@@ -1,0 +1,36 @@
+# keenspike build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+COSIM_DIR := build/cosim
+COSIM_TARGETS := 64 1024
+COSIM_SOURCES := rtl/trim_controller_cosim.sv rtl/trim_controller.sv
+
+.PHONY: all signoff test cosim sim clean
+
+all: signoff
+
+# SIGN-OFF
+signoff: cosim
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# One bench at one corner while designing: make sim BENCH=spiking CORNER=tt
+sim: cosim
+	$(SIGNOFF) sim signoff/keenspike.toml $(BENCH) --corner $(CORNER)
+
+# TESTS
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+# CO-SIMULATION
+cosim: $(foreach target,$(COSIM_TARGETS),$(COSIM_DIR)/trim_controller_$(target).vvp)
+
+$(COSIM_DIR)/trim_controller_%.vvp: $(COSIM_SOURCES)
+	mkdir -p $(COSIM_DIR)
+	iverilog -g2012 -Wall -s trim_controller_cosim -P trim_controller_cosim.TARGET=$* -o $@ $(COSIM_SOURCES)
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+leakage: net node current with no input, node held at four levels over its swing
+.include circuits/integrator.spice
+.include circuits/hillock.spice
+.include circuits/oneshot.spice
+.include circuits/handshake.spice
+.include circuits/trim_bank.spice
+.include circuits/pixel.spice
+.include benches/array_models.spice
+.param iin=0 code=8 supply_start={vdd} supply_ramp=1n
+.include benches/pixel_bench.spice
+.include benches/trim_code.spice
+
+* NODE HOLD
+* Steps of 2 us at vreset and 0.1, 0.2 and 0.27 V above it; the top step stays
+* below the trip at every corner.
+bhold node 0 v=v(vreset)+pwl(time, 0, 0, 2u, 0, 2.05u, 0.1, 4u, 0.1, 4.05u, 0.2, 6u, 0.2, 6.05u, 0.27, 8u, 0.27)
+
+.ic v(xpixel.pulse)=0 v(xpixel.pulse_b)={vdd} v(xpixel.fire)=0 v(req)=0
+.include benches/initial_state.spice
+.option method=gear reltol=1e-4
+.save i(bhold) v(xpixel.pulse)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 8u
+wrdata leakage.txt i(bhold) v(xpixel.pulse)
+.endc
+.end

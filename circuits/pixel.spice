@@ -1,0 +1,14 @@
+.subckt pixel node vreset vbias_amp vbias_oneshot trim0 trim1 trim2 trim3 req ack vdd vss
+xintegrator node vreset pulse vss integrator
+xhillock node fire pulse_b vbias_amp vdd vss hillock
+xoneshot fire pulse pulse_b vbias_oneshot vdd vss oneshot
+xhandshake pulse ack req vdd vss handshake
+xtrim node trim0 trim1 trim2 trim3 vreset vss trim_bank
+
+* WIRING ESTIMATES
+cwnode node vss 4f
+cwpulse pulse vss 2f
+cwpulseb pulse_b vss 1f
+cwfire fire vss 0.5f
+cwreq req vss 1f
+.ends pixel

@@ -1,0 +1,193 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from keenspike import measure, waveform
+
+NODE = "v(node)"
+FIRE = "v(xpixel.fire)"
+PULSE = "v(xpixel.pulse)"
+VRESET = "v(vreset)"
+REQ = "v(req)"
+ACK = "v(ack)"
+SUPPLY = "i(vdd)"
+
+RAMP_END = 1e-6  # end of the supply ramp in the startup deck
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def supply():
+    return float(environment("SIGNOFF_VDD"))
+
+
+def record(name, columns):
+    return waveform.load(Path(environment("SIGNOFF_DIR")) / name, columns)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def pulse_rises(data, vdd):
+    rises = measure.crossings(data["time"], data[PULSE], vdd / 2, "rise")
+    if rises.size < 2:
+        raise BenchError(f"only {rises.size} reset pulses in the record, two are needed")
+    return rises
+
+
+def cut(data, stop):
+    """The record up to stop."""
+    keep = data["time"] <= stop
+    return {name: values[keep] for name, values in data.items()}
+
+
+def settled(data, vdd, margin=5e-9):
+    """The record up to margin after the last pulse's end, so that it never ends inside a spike."""
+    falls = measure.crossings(data["time"], data[PULSE], vdd / 2, "fall")
+    if not falls.size:
+        raise BenchError("the reset pulse never ends")
+    return cut(data, falls[-1] + margin)
+
+
+# SPIKING
+
+def spiking():
+    vdd = supply()
+    sweep = record("spiking_10n.txt", ["v(trip_node)", "v(trip_fire)"])
+    trip = measure.trip_voltage(sweep["v(trip_node)"], sweep["v(trip_fire)"], vdd)
+    report("trip_v", trip)
+
+    columns = [NODE, FIRE, PULSE, VRESET]
+    runs = {current: record(f"spiking_{label}.txt", columns)
+            for current, label in ((10e-9, "10n"), (200e-9, "200n"), (1e-6, "1u"))}
+
+    reset_level = float(np.median(runs[10e-9][VRESET]))
+    report("vreset_v", reset_level)
+
+    period = {}
+    dead = []
+    overshoot = {}
+    margin = []
+    for current, data in runs.items():
+        label = f"{current * 1e9:g}na"
+        period[current] = measure.mean_period(pulse_rises(data, vdd), skip=0)
+        data = settled(data, vdd)
+        t, node, pulse = data["time"], data[NODE], data[PULSE]
+
+        overshoot[current] = measure.overshoots(t, node, pulse, trip, vdd).max()
+        report(f"overshoot_{label}_mv", overshoot[current] * 1e3)
+        margin.append(measure.fire_to_pulse_end(t, data[FIRE], pulse, vdd).min())
+
+        if current in (10e-9, 1e-6):
+            times = measure.dead_times(t, node, pulse, trip, reset_level, vdd)
+            report(f"dead_time_{label}_ns", times.max() * 1e9)
+            dead.append(times.max())
+            report("amplifier_edges_per_spike", measure.edges_per_spike(t, data[FIRE], pulse, vdd))
+
+    report("dead_time_ns", max(dead) * 1e9)
+    report("rate_ratio", measure.rate_ratio(period[1e-6], period[10e-9], 1e-6, 10e-9))
+    report("lost_time_ns", measure.lost_time(period[1e-6], period[10e-9], 1e-6, 10e-9) * 1e9)
+    report("fire_to_pulse_end_ns", min(margin) * 1e9)
+
+    slow = settled(runs[10e-9], vdd)
+    steps = measure.reset_steps(slow["time"], slow[NODE], slow[PULSE], vdd, settle=1e-9)
+    report("reset_step_mv", steps[np.argmax(np.abs(steps))] * 1e3)
+
+
+# EVENTS
+
+def events():
+    vdd = supply()
+    for current, label in ((10e-9, "10n"), (100e-9, "100n"), (1e-6, "1u")):
+        data = record(f"events_{label}.txt", [PULSE, REQ, ACK, SUPPLY])
+        rises = pulse_rises(data, vdd)
+
+        # Every interval between two resets is complete once the record stops at the last one.
+        whole = cut(data, rises[-1])
+        counts = measure.handshake_counts(whole["time"], whole[PULSE], whole[REQ], whole[ACK], vdd)
+        report("events_per_spike", measure.worst_from_one(counts))
+
+        if current == 100e-9:
+            period = measure.mean_period(rises, skip=0)
+            report("charge_fc", measure.charge_per_spike(current, period) * 1e15)
+            power = measure.average_power(data["time"], -data[SUPPLY], vdd, rises[0], rises[-1])
+            report("power_uw", power * 1e6)
+
+
+# STARTUP
+
+def startup():
+    vdd = supply()
+    for current in ("100n", "1u"):
+        for node in (0, 1):
+            for latch in (0, 1):
+                name = f"startup_{current}_node_{node}_latch_{latch}.txt"
+                data = record(name, [PULSE, REQ, ACK])
+                first = measure.first_event_after_reset(
+                    data["time"], data[PULSE], data[REQ], data[ACK], vdd, RAMP_END)
+                if first is None:
+                    raise BenchError(f"{name}: no completed event follows a node reset")
+                report("first_event_us", first * 1e6)
+
+
+# LEAKAGE
+
+def leakage():
+    data = record("leakage.txt", ["i(bhold)"])
+    t, current = data["time"], data["i(bhold)"]
+    levels = (2e-6, 4e-6, 6e-6, 8e-6)  # ends of the held steps in the deck
+    worst = 0.0
+    for end in levels:
+        window = (t > end - 0.2e-6) & (t <= end)
+        if np.count_nonzero(window) < 2:
+            raise BenchError(f"no samples in the window ending at {end:g} s")
+        value = float(np.mean(current[window]))
+        report("node_current_pa", value * 1e12)
+        worst = max(worst, abs(value))
+    report("leakage_pa", worst * 1e12)
+
+
+# SPREAD
+
+def spread():
+    vdd = supply()
+    data = record("spread.txt", [PULSE])
+    period = measure.mean_period(pulse_rises(data, vdd), skip=0)
+    report("charge_fc", measure.charge_per_spike(200e-9, period) * 1e15)
+
+
+BENCHES = {
+    "spiking": spiking,
+    "events": events,
+    "startup": startup,
+    "leakage": leakage,
+    "spread": spread,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m keenspike.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except (BenchError, ValueError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,192 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from keenspike import measure, search, waveform
+from keenspike.bench import PULSE, BenchError, environment, report
+
+REFERENCE_CURRENT = 200e-9
+FIT_CODES = (4, 12)
+MODEL_TARGET = 1024
+CONTROLLER_TARGET = 64
+DRIFT_TEMPERATURES = (0.0, 27.0, 70.0)
+OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+RUN_SECONDS = 1.5e-6  # at 200 nA: the first spike, then four periods
+
+
+def folder():
+    return Path(environment("SIGNOFF_DIR"))
+
+
+def spice_init(path):
+    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for model in OSDI_MODELS:
+        osdi = kit / f"{model}.osdi"
+        if not osdi.is_file():
+            raise BenchError(f"{osdi} is missing")
+        lines.append(f"osdi {osdi}")
+    (path / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(title, body, control, current=REFERENCE_CURRENT, static_code=True):
+    root = Path.cwd()
+    lines = [
+        title,
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {root}/circuits/pixel.spice",
+        f".include {root}/benches/array_models.spice",
+        f".param iin={current:g} code=8 supply_start={{vdd}} supply_ramp=1n",
+        f".include {root}/benches/pixel_bench.spice",
+        f".include {root}/benches/trim_code.spice" if static_code else "",
+        body,
+        ".ic v(node)=0.3 v(xpixel.pulse)=0 v(xpixel.pulse_b)={vdd} v(xpixel.fire)=0 v(req)=0",
+        f".include {root}/benches/initial_state.spice",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, text):
+    path = folder()
+    spice_init(path)
+    (path / f"{name}.sp").write_text(text)
+    with open(path / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=path, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {name}.log")
+
+
+def charge_from(name, vdd):
+    data = waveform.load(folder() / name, [PULSE])
+    rises = measure.crossings(data["time"], data[PULSE], vdd / 2, "rise")
+    if rises.size < 3:
+        raise BenchError(f"{name}: {rises.size} spikes, at least three are needed")
+    return measure.charge_per_spike(REFERENCE_CURRENT, measure.mean_period(rises, skip=0)) * 1e15
+
+
+def charges(name, codes, temperatures, vdd):
+    """Charge per spike at 200 nA for each code and temperature, from one ngspice run,
+    so that the mismatch sample stays the same throughout."""
+    control = []
+    for temperature in temperatures:
+        if temperature is not None:
+            control.append(f"option temp={temperature:g}")
+        for code in codes:
+            control += [f"alterparam code={code}", "reset", f"tran 50p {RUN_SECONDS:g}",
+                        f"wrdata {name}_{code}_{temperature}.txt v(xpixel.pulse)"]
+    simulate(name, deck(f"{name}: charge per spike at 200 nA", ".save v(xpixel.pulse)",
+                        "\n".join(control)))
+    return {(code, temperature): charge_from(f"{name}_{code}_{temperature}.txt", vdd)
+            for temperature in temperatures for code in codes}
+
+
+def fitted_code(name, vdd, temperature=None):
+    """The code that the nearest-code search picks on a straight line through two codes.
+
+    This stands in for the search on the behavioural model until the model exists.
+    """
+    measured = charges(f"{name}_fit", FIT_CODES, [temperature], vdd)
+    low, high = FIT_CODES
+    line = search.two_point_fit(low, measured[low, temperature], high, measured[high, temperature])
+    report("fit_charge_low_fc", measured[low, temperature])
+    report("fit_charge_high_fc", measured[high, temperature])
+    return search.nearest_code(line, MODEL_TARGET)
+
+
+# TRIM
+
+def trim():
+    vdd = float(environment("SIGNOFF_VDD"))
+    code = fitted_code("trim", vdd)
+    report("code", code)
+    report("charge_fc", charges("trim_at_code", [code], [None], vdd)[code, None])
+
+
+# DRIFT
+
+def drift():
+    vdd = float(environment("SIGNOFF_VDD"))
+    code = fitted_code("drift", vdd, 27.0)
+    report("code", code)
+    measured = charges("drift_at_code", [code], DRIFT_TEMPERATURES, vdd)
+    reference = measured[code, 27.0]
+    spread = max(abs(measured[code, temperature] - reference) for temperature in DRIFT_TEMPERATURES)
+    for temperature in DRIFT_TEMPERATURES:
+        report(f"charge_{temperature:g}c_fc", measured[code, temperature])
+    report("drift_pct", 100 * spread / reference)
+
+
+# CO-SIMULATION
+
+COSIM_BODY = """
+* CONTROLLER
+vclock clock 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n 20n)
+vreset_n reset_n 0 pwl(0 0 95n 0 95.1n {{vdd}})
+vstart start 0 pwl(0 0 135n 0 135.1n {{vdd}} 155n {{vdd}} 155.1n 0)
+ainputs [clock reset_n start req] [clock_d reset_n_d start_d req_d] controller_in
+.model controller_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)
+acontroller [req_d start_d reset_n_d clock_d] [done_d enable_d trim3_d trim2_d trim1_d trim0_d] controller
+.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]
+aoutputs [done_d enable_d trim3_d trim2_d trim1_d trim0_d] [done enable trim3_drive trim2_drive trim1_drive trim0_drive] controller_out
+.model controller_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
+
+* REFERENCE CURRENT
+* The controller's enable switches the 200 nA reference into the node in place of the sensor.
+breference 0 node i={current:g}*v(enable)/{{vdd}}
+"""
+
+
+def cosim():
+    vdd = float(environment("SIGNOFF_VDD"))
+    expected = fitted_code("cosim", vdd)
+    report("fit_code", expected)
+
+    vvp = Path.cwd() / "build" / "cosim" / f"trim_controller_{CONTROLLER_TARGET}.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing; run make cosim first")
+
+    # The controller drives the trim lines, and its reference replaces the sensor current.
+    body = COSIM_BODY.format(vvp=vvp, current=REFERENCE_CURRENT)
+    text = deck("cosim: trim controller against the transistor pixel", body,
+                "tran 1n 110u\nwrdata cosim.txt v(done) v(trim0) v(trim1) v(trim2) v(trim3)",
+                current=0, static_code=False)
+    simulate("cosim", text)
+
+    data = waveform.load(folder() / "cosim.txt", ["v(done)"])
+    if data["v(done)"][-1] < vdd / 2:
+        raise BenchError("the controller did not finish within the run")
+    bits = [data[f"v(trim{bit})"][-1] > vdd / 2 for bit in range(4)]
+    code = sum(1 << bit for bit, high in enumerate(bits) if high)
+    report("controller_code", code)
+    report("code_offset", code - expected)
+
+
+COMMANDS = {"trim": trim, "drift": drift, "cosim": cosim}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: python3 -m keenspike.trim {{{','.join(COMMANDS)}}}", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[1]]()
+    except (BenchError, ValueError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
