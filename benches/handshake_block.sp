@@ -33,6 +33,7 @@ xramp 0 0 req_ramp vdd_ramp 0 handshake
 creqramp req_ramp 0 100f
 
 * SUPPLY RAMP STARTED SET
+* Its latch starts at the set levels with the supply at 0 V, and its arbiter is live to clear it.
 vrampset vdd_ramp_set 0 pwl(0 0 1u {vdd})
 xrampset 0 ack_ramp_set req_ramp_set vdd_ramp_set 0 handshake
 creqrampset req_ramp_set 0 100f
@@ -43,10 +44,10 @@ rackrampset ack_ramp_set_source ack_ramp_set 1k
 cackrampset ack_ramp_set 0 2f
 
 * INITIAL STATES
-.ic v(xrun.state)=0 v(xrun.state_b)={vdd} v(req_run)=0
-.ic v(xset.state)={vdd} v(xset.state_b)=0 v(req_set)={vdd}
-.ic v(xramp.state)=0 v(xramp.state_b)=0 v(req_ramp)=0
-.ic v(xrampset.state)={vdd} v(xrampset.state_b)=0 v(req_ramp_set)={vdd}
+.ic v(xrun.state)=0 v(xrun.state_b)={vdd} v(xrun.req_b)={vdd} v(req_run)=0
+.ic v(xset.state)={vdd} v(xset.state_b)=0 v(xset.req_b)=0 v(req_set)={vdd}
+.ic v(xramp.state)=0 v(xramp.state_b)=0 v(xramp.req_b)=0 v(req_ramp)=0
+.ic v(xrampset.state)={vdd} v(xrampset.state_b)=0 v(xrampset.req_b)=0 v(req_ramp_set)={vdd}
 
 .option method=gear reltol=1e-4
 .tran 10p 1.5u 0 1n

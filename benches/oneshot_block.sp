@@ -22,14 +22,14 @@ cpulsebshot pulse_b_shot 0 3f
 * PULL-UP ON THE SHOT SUPPLY
 * The resistor stands for the first stage's 3 uA, drawn for the whole pulse.
 xmpullupshot amp_shot pulse_b_shot vdd_shot vdd_shot sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-rampshot amp_shot 0 400k
+rstageshot amp_shot 0 400k
 campshot amp_shot 0 2f
 
-* REFIRING WITH FIRE HELD HIGH
+* REFIRING WITH FIRE HELD HIGH FROM 40 NS TO 55 NS
 * The amplifier is reduced to its pull-up and output stage, so that the pulse still pulls fire low.
 vloop vdd_loop 0 {vdd}
-vnode node_loop 0 pwl(0 0 40n 0 40.2n {vdd})
-rampup vdd_loop amp_loop 200k
+vnode node_loop 0 pwl(0 0 40n 0 40.2n {vdd} 55n {vdd} 55.2n 0)
+rstageloop vdd_loop amp_loop 200k
 xmampdown amp_loop node_loop 0 0 sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmpullup amp_loop pulse_b_loop vdd_loop vdd_loop sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 camp amp_loop 0 2f
@@ -39,11 +39,20 @@ xloop fire_loop pulse_loop pulse_b_loop bias_loop vdd_loop 0 oneshot
 cpulseloop pulse_loop 0 20f
 cpulsebloop pulse_b_loop 0 3f
 
+* SUPPLY RAMP WITH FIRE LOW
+vramp vdd_ramp 0 pwl(0 0 1u {vdd})
+rbiasramp mirror bias_ramp 10k
+cbiasramp bias_ramp 0 1p
+rfireramp fire_ramp 0 1k
+xramp fire_ramp pulse_ramp pulse_b_ramp bias_ramp vdd_ramp 0 oneshot
+cpulseramp pulse_ramp 0 20f
+cpulsebramp pulse_b_ramp 0 3f
+
 * IDLE START
 .ic v(xshot.state_b)={vdd} v(xloop.state_b)={vdd}
 
 .option method=gear reltol=1e-4
-.tran 2p 60n
+.tran 10p 1.2u 0 50p
 
 .control
 run
@@ -97,5 +106,10 @@ let energy_pj = -shot_charge*supply*1e12
 let idle_current_pa = -idle_charge/7e-9*1e12
 let fire_load_ff = -fire_charge/supply*1e15
 print energy_pj idle_current_pa fire_load_ff
+
+* POWER-UP
+meas tran ramp_peak max v(pulse_ramp) > /dev/null
+let pulse_peak_powerup_mv = ramp_peak*1e3
+print pulse_peak_powerup_mv
 .endc
 .end
