@@ -3,4 +3,4 @@
 .ic v(xpixel.xoneshot.width_ramp)={vdd} v(xpixel.xoneshot.width_done)=0 v(xpixel.xoneshot.width_pending)=0
 .ic v(xpixel.xoneshot.refractory_ramp)=0 v(xpixel.xoneshot.ready)={vdd}
 .ic v(xpixel.xhandshake.state)=0 v(xpixel.xhandshake.state_b)={vdd}
-.ic v(xpixel.xhillock.amp)={vdd} v(xpixel.xhillock.sense)=0 v(xpixel.xhillock.firebar)={vdd}
+.ic v(xpixel.xhillock.amp)={vdd} v(xpixel.xhillock.sense)=0 v(xpixel.xhillock.firebar)={vdd} v(xpixel.xhillock.cascode)={vdd}

@@ -13,9 +13,10 @@ spiking: trip, dead time, rate linearity and amplifier edges at code 8
 * TRIP REFERENCE
 * A second hillock on the bench supply, its node ramped slowly by a source. The
 * source holds the node, so the feedback capacitor cannot kick it and the trip is
-* read where the first stage's output reaches the second stage's threshold.
+* read where the first stage's output reaches the second stage's threshold. The
+* sweep crosses the trip at about 13 mV/us, a quarter of the node's slope at 10 nA.
 xtrip trip_node trip_fire vbench vbias_amp vbench 0 hillock
-vtrip_node trip_node 0 pwl(0 0.3 16u 0.7)
+vtrip_node trip_node 0 pwl(0 0.3 1u 0.4 16u 0.6)
 ctrip_load trip_fire 0 2f
 
 .ic v(node)=0.3 v(xpixel.pulse)=0 v(xpixel.pulse_b)={vdd} v(xpixel.fire)=0 v(req)=0

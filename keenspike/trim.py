@@ -32,11 +32,26 @@ def spice_init(path):
     (path / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(title, body, control, current=REFERENCE_CURRENT, static_code=True):
+def header(temperature):
+    """The corner's header, at another temperature if one is given."""
+    path = Path(environment("SIGNOFF_HEADER"))
+    if temperature is None:
+        return path
+    lines = path.read_text().splitlines()
+    found = [i for i, line in enumerate(lines) if line.lower().startswith(".temp ")]
+    if len(found) != 1:
+        raise BenchError(f"{path} holds {len(found)} .temp lines, one is needed")
+    lines[found[0]] = f".temp {temperature:g}"
+    copy = folder() / f"header_{temperature:g}c.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
+def deck(title, body, control, current=REFERENCE_CURRENT, static_code=True, temperature=None):
     root = Path.cwd()
     lines = [
         title,
-        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {header(temperature)}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {root}/circuits/pixel.spice",
         f".include {root}/benches/array_models.spice",
@@ -77,19 +92,24 @@ def charge_from(name, vdd):
 
 
 def charges(name, codes, temperatures, vdd):
-    """Charge per spike at 200 nA for each code and temperature, from one ngspice run,
-    so that the mismatch sample stays the same throughout."""
-    control = []
+    """Charge per spike at 200 nA for each code and temperature.
+
+    The codes of one temperature share one ngspice run, so that a mismatch
+    sample stays the same throughout; each temperature is a run of its own,
+    because the compiled device models read the temperature only at load.
+    """
+    result = {}
     for temperature in temperatures:
-        if temperature is not None:
-            control.append(f"option temp={temperature:g}")
+        run = name if temperature is None else f"{name}_{temperature:g}c"
+        control = []
         for code in codes:
-            control += [f"alterparam code={code}", "reset", f"tran 50p {RUN_SECONDS:g}",
-                        f"wrdata {name}_{code}_{temperature}.txt v(xpixel.pulse)"]
-    simulate(name, deck(f"{name}: charge per spike at 200 nA", ".save v(xpixel.pulse)",
-                        "\n".join(control)))
-    return {(code, temperature): charge_from(f"{name}_{code}_{temperature}.txt", vdd)
-            for temperature in temperatures for code in codes}
+            control += [f"alterparam code={code}", "reset", f"tran 0.2n {RUN_SECONDS:g}",
+                        f"wrdata {run}_{code}.txt v(xpixel.pulse)"]
+        simulate(run, deck(f"{run}: charge per spike at 200 nA", ".save v(xpixel.pulse)",
+                           "\n".join(control), temperature=temperature))
+        for code in codes:
+            result[code, temperature] = charge_from(f"{run}_{code}.txt", vdd)
+    return result
 
 
 def fitted_code(name, vdd, temperature=None):
@@ -132,15 +152,18 @@ def drift():
 
 COSIM_BODY = """
 * CONTROLLER
+* A shunt on every node keeps the event-driven controller and the pixel from
+* stopping on "timestep too small" at a code change.
+.option rshunt=1e12
 vclock clock 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n 20n)
 vreset_n reset_n 0 pwl(0 0 95n 0 95.1n {{vdd}})
 vstart start 0 pwl(0 0 135n 0 135.1n {{vdd}} 155n {{vdd}} 155.1n 0)
 ainputs [clock reset_n start req] [clock_d reset_n_d start_d req_d] controller_in
-.model controller_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)
+.model controller_in adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=100p fall_delay=100p)
 acontroller [req_d start_d reset_n_d clock_d] [done_d enable_d trim3_d trim2_d trim1_d trim0_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]
 aoutputs [done_d enable_d trim3_d trim2_d trim1_d trim0_d] [done enable trim3_drive trim2_drive trim1_drive trim0_drive] controller_out
-.model controller_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
+.model controller_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p)
 
 * REFERENCE CURRENT
 * The controller's enable switches the 200 nA reference into the node in place of the sensor.

@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each design failure met while building the pixel, with its cause and the fix
+taken. Figures are from the schematic at tt unless a corner is named, and name
+the bench that gave them.
+
+Second stage threshold
+----------------------
+
+The plan puts the second stage's threshold near vdd - 0.15 V, so that the
+feedback engages after a small swing of the first stage's output, where that
+output is still fast. With sg13_lv PMOS devices (|Vt| about 0.45 V) an inverter
+on amp cannot switch that high: a weak pull-down only slows the output, and the
+threshold stops near 0.77 V. An ideal comparator at 1.0 V in place of the second
+stage gave 0.94 ns of lag at 1 uA in a scratch run; the real stages give 2.5 to
+3.5 ns, because the first stage's output sits at its high-impedance point (about
+1 MOhm on 2 fF) when it reaches the threshold.
+
+Recorded attempts on the dead-time row (row 1, 3 ns):
+
+1. Two inverters, the second with a 0.15/4 um pull-down for a high threshold.
+   The long gate loaded amp with about 8 fF; lag 3.6 to 5 ns at 1 uA in a
+   hillock-only run.
+2. Second stage as a minimum inverter with a stacked pull-down, followed by two
+   inverters that drive the feedback capacitor (the design as built). amp sees
+   about 2 fF; lag about 3 ns at 1 uA in the hillock-only run. In the pixel the
+   spiking bench gives a dead time of 4.6 ns at 10 nA and 4.0 ns at 1 uA.
+
+The row stays open. The next attempt is a level-shifted sense stage, which
+turns on when amp falls 0.15 V below vdd.
+
+Reset charge at the end of the pulse
+------------------------------------
+
+The reset NMOS (2.5/0.35 um) leaves about 4.6 fC on the node as it turns off,
+a step of -23 mV that took the node out of the 10 mV band at the pulse's end. A
+half-size dummy on pulse_b cancelled the step to -5 mV, but its gate sits at
+1.2 V over the node and its tunnelling current put 84 pA into the node at tt
+(leakage bench). The dummy was removed. The dead time now ends at the node's
+last entry into the band before the pulse starts to fall (0.9 vdd), and the step
+that follows is reported on its own as ``reset_step_mv`` (-17 mV). The step is
+a fixed part of the charge per spike, which the trim absorbs; its drift is held
+by the drift row.
+
+Trim switches leaking through floating plates
+---------------------------------------------
+
+With the trim switches' sources at vss, an off switch has Vgs = 0 and leaks a
+few hundred pA at ff 70 C. Its floating bottom plate then follows the node only
+until that leakage discharges it, so the off capacitors load the node through
+their plates and the leakage bench read 731 pA at ff_hot. The switch sources now
+sit on vreset: an off switch has its gate 0.17 V or more below its source and
+leaks about 1% as much. The leakage bench reads 60 pA at ff_hot, most of it the
+reset NMOS at the top of the swing.
+
+Operating point of the whole pixel
+----------------------------------
+
+A DC sweep of the trip with the whole bench in place stopped with "too many
+analog/event-driven solution alternations": in DC the arbiter's bridges and the
+pixel's latches have no settled state. The trip is now read in the 10 nA
+transient from a copy of the hillock whose node a source ramps at 25 mV/us.
+
+The first transient fired a reset pulse at t = 0 because the one-shot's internal
+nets started from an operating point that was not the idle state.
+``benches/initial_state.spice`` sets the idle state explicitly.
+
+ngspice rejects ``.ic v(xpixel.xhandshake.req_b)`` with a syntax error, while
+the same statement on other nets of that subcircuit is accepted; req_b follows
+state, so it is left out.
+
+Run time
+--------
+
+A tran step of 100 ps capped the internal step at 100 ps, and the spiking bench
+took 456 s. Steps of 1 ns (10 nA) and 0.2 ns (200 nA, 1 uA) bring it to about
+50 s with the same figures.
+
+One-shot and handshake
+----------------------
+
+On a supply ramp a long, weak keeper in the one-shot's C-element beat the PMOS
+stack at low supply, and the block woke up firing. The keepers now connect
+through the fire devices, and a 1.5 fF MIM from state_b to vdd starts the block
+idle.
+
+Driving req from the latch's state_b let a pulse that overlapped ack raise req
+while ack was high. req now follows state, so ack wins.
