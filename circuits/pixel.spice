@@ -11,4 +11,12 @@ cwpulse pulse vss 2f
 cwpulseb pulse_b vss 1f
 cwfire fire vss 0.5f
 cwreq req vss 1f
+cwtrim0 trim0 vss 0.5f
+cwtrim1 trim1 vss 0.5f
+cwtrim2 trim2 vss 0.5f
+cwtrim3 trim3 vss 0.5f
+cwack ack vss 0.5f
+cwvreset vreset vss 1f
+cwbiasamp vbias_amp vss 0.5f
+cwbiasoneshot vbias_oneshot vss 0.5f
 .ends pixel

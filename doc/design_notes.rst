@@ -5,17 +5,23 @@ Each design failure met while building the pixel, with its cause and the fix
 taken. Figures are from the schematic at tt unless a corner is named, and name
 the bench that gave them.
 
-Second stage threshold
-----------------------
+Amplifier lag
+-------------
 
 The plan puts the second stage's threshold near vdd - 0.15 V, so that the
 feedback engages after a small swing of the first stage's output, where that
 output is still fast. With sg13_lv PMOS devices (|Vt| about 0.45 V) an inverter
 on amp cannot switch that high: a weak pull-down only slows the output, and the
-threshold stops near 0.77 V. An ideal comparator at 1.0 V in place of the second
-stage gave 0.94 ns of lag at 1 uA in a scratch run; the real stages give 2.5 to
-3.5 ns, because the first stage's output sits at its high-impedance point (about
-1 MOhm on 2 fF) when it reaches the threshold.
+threshold stops near 0.77 V. The lag is then set by the first stage's time
+constant at its trip, r1 x C_amp, because amp follows a slow ramp one time
+constant late. An AC run at the trip gave r1 = 1.36 MOhm and C_amp = 5.9 fF
+(8 ns) for the second attempt below; most of C_amp was the Miller capacitance of
+the sense inverter, whose gain at its threshold is about 15.
+
+The trip reference matters as much: the copy of the hillock that gives the trip
+lags its own sweep by the same time constant, so a sweep at 25 mV/us read the
+trip 0.1 mV high, which hides 2 ns of lag at 10 nA. The spiking bench sweeps at
+13 mV/us, a quarter of the node's slope at 10 nA.
 
 Recorded attempts on the dead-time row (row 1, 3 ns):
 
@@ -23,12 +29,25 @@ Recorded attempts on the dead-time row (row 1, 3 ns):
    The long gate loaded amp with about 8 fF; lag 3.6 to 5 ns at 1 uA in a
    hillock-only run.
 2. Second stage as a minimum inverter with a stacked pull-down, followed by two
-   inverters that drive the feedback capacitor (the design as built). amp sees
-   about 2 fF; lag about 3 ns at 1 uA in the hillock-only run. In the pixel the
-   spiking bench gives a dead time of 4.6 ns at 10 nA and 4.0 ns at 1 uA.
+   inverters that drive the feedback capacitor; first stage at 3 uA with a
+   0.4/2 um input. Spiking bench: 4.6 ns at tt, 6.7 to 8.6 ns over the other
+   corners (whole sign-off run).
+3. Sense stage cascoded (PMOS on amp, PMOS cascode with its gate at vss, 1 uA
+   NMOS load), which removes the Miller capacitance (C_amp 1.9 fF); first stage
+   at 5 uA with short starving devices, r1 about 0.75 MOhm at the trip. Spiking
+   bench: 2.77 ns at tt, which meets the row; about 5 ns at ss_cold (with the
+   0.26 um input, before it was lengthened for leakage).
 
-The row stays open. The next attempt is a level-shifted sense stage, which
-turns on when amp falls 0.15 V below vdd.
+The row stays open at the slow corners.
+
+Trip and leakage
+----------------
+
+The first version of attempt 3 had a 0.15/0.26 um input NMOS. Its trip fell to
+0.42 V at ff 70 C, vreset to 0.12 V, and the reset NMOS leaked 209 pA at the top
+of the swing (leakage bench: 227 pA, against 100 pA). A 0.7 um input keeps the
+trip at 0.47 V there; the leakage bench reads 46 pA at ff_hot, at the cost of
+about 0.4 ns of lag.
 
 Reset charge at the end of the pulse
 ------------------------------------
@@ -69,6 +88,16 @@ nets started from an operating point that was not the idle state.
 ngspice rejects ``.ic v(xpixel.xhandshake.req_b)`` with a syntax error, while
 the same statement on other nets of that subcircuit is accepted; req_b follows
 state, so it is left out.
+
+Bench references on a supply ramp
+----------------------------------
+
+The startup bench stopped at ss_cold with "timestep too small" at the amplifier
+mirror. An ideal 3 uA into the mirror's diode while the supply is still near 0 V
+drives the node far below ground. The references now scale with the bench supply
+while it ramps. A first clamp that reached full current exactly at the settled
+supply stopped the simulator at its corner 0.5 us after the ramp; full current
+is now reached at 90% of the supply.
 
 Run time
 --------

@@ -45,17 +45,20 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
      - serious
      - The pulse pulls the first stage up through a PMOS, and the one-shot
        never ends the pulse while fire is high.
-     - spiking bench at five corners, figure ``fire_to_pulse_end_ns`` (1.32 ns
+     - spiking bench at five corners, figure ``fire_to_pulse_end_ns`` (1.12 ns
        at tt); ``benches/oneshot_block.sp`` figure ``pulse_hold_ns``.
    * - R4
      - A first stage starved at 1.6 uA on 5 fF lags 6.5 ns at 1 uA, and the
        rate ratio falls to 0.86.
      - serious
-     - 3 uA starving current, a light first-stage output, a high second-stage
-       threshold.
-     - spiking bench at five corners: ``rate_ratio`` and the overshoot at
-       10 nA, 200 nA and 1 uA. The second stage reaches only about 0.65 V, not
-       vdd - 0.15 V (see the design notes); the dead-time row is open.
+     - The plan's fix: 3 uA, a light first-stage output and a second-stage
+       threshold near vdd - 0.15 V. As built: 5 uA with short starving
+       devices, and a cascoded sense stage that keeps amp near 2 fF. A
+       threshold near vdd - 0.15 V is out of reach of sg13_lv PMOS devices
+       (see the design notes).
+     - spiking bench at five corners: ``rate_ratio`` (0.947 at tt), the lost
+       time and the overshoot at 10 nA, 200 nA and 1 uA; the dead-time row,
+       met at tt and open at the slow corners.
    * - R5
      - A reset NMOS 1 um long cannot be both fast and low in charge: 38 to
        46 fC of channel charge and 3.3 to 5.3% drift of the injection.
@@ -91,7 +94,7 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
      - minor
      - Replica reset (R2) and lost time held under 3 ns.
      - spiking bench figures ``lost_time_ns`` beside ``rate_ratio`` at ff_cold
-       and ff_hot. The lost time is 4.4 ns at tt, above the 3 ns target.
+       and ff_hot. The lost time is 3.4 ns at tt, above the 3 ns target.
    * - C1
      - The trip voltage was read where the first-stage output crosses vdd/2 in
        the 10 nA run, after the feedback kick, so the dead time started late by

@@ -177,12 +177,13 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m keenspike.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+def dispatch(module, benches, argv):
+    """Runs the bench named in argv; any failure to measure exits non-zero."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]]()
+        benches[argv[1]]()
     except (BenchError, ValueError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
@@ -190,4 +191,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(dispatch("keenspike.bench", BENCHES, sys.argv))

@@ -1,12 +1,9 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from keenspike import measure, search, waveform
-from keenspike.bench import PULSE, BenchError, environment, report
+from keenspike.bench import PULSE, BenchError, dispatch, environment, report
 
 REFERENCE_CURRENT = 200e-9
 FIT_CODES = (4, 12)
@@ -152,11 +149,11 @@ def drift():
 
 COSIM_BODY = """
 * CONTROLLER
-* A shunt on every node keeps the event-driven controller and the pixel from
-* stopping on "timestep too small" at a code change.
+* The reset starts high so that the controller sees a falling edge: its
+* asynchronous reset, the toggle flip-flop's too, acts only on an edge.
 .option rshunt=1e12
 vclock clock 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n 20n)
-vreset_n reset_n 0 pwl(0 0 95n 0 95.1n {{vdd}})
+vreset_n reset_n 0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0 95n 0 95.1n {{vdd}})
 vstart start 0 pwl(0 0 135n 0 135.1n {{vdd}} 155n {{vdd}} 155.1n 0)
 ainputs [clock reset_n start req] [clock_d reset_n_d start_d req_d] controller_in
 .model controller_in adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=100p fall_delay=100p)
@@ -199,17 +196,5 @@ def cosim():
 COMMANDS = {"trim": trim, "drift": drift, "cosim": cosim}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in COMMANDS:
-        print(f"usage: python3 -m keenspike.trim {{{','.join(COMMANDS)}}}", file=sys.stderr)
-        return 2
-    try:
-        COMMANDS[argv[1]]()
-    except (BenchError, ValueError) as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(dispatch("keenspike.trim", COMMANDS, sys.argv))

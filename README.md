@@ -8,7 +8,7 @@ keenspike is the pixel front end of a direct-electron detector for 4D-STEM, in I
  sensor   +------+-------+  fire  +-----+------+  pulse  +-----------+
  current  |   hillock    |------->|  oneshot   |-------->| handshake |--> req
  -------->| starved stage|        | C-element, |         |  latch    |<-- ack
-    |     | + 3 inverters|<-------| width and  |         +-----------+
+    |     | + sense stage|<-------| width and  |         +-----------+
     |     +--Cfb---------+ pulse_b| refractory |
   node -------+                   +-----+------+
     |                                   | pulse
