@@ -40,7 +40,7 @@ aanswer req_digital ack_digital arbiter_delay
 aack_out [ack_digital] [ack_drive] arbiter_out
 rack ack_drive ack 1k
 cack ack vss 2f
-.model arbiter_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+.model arbiter_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model arbiter_delay d_buffer(rise_delay=5n fall_delay=5n input_load=1e-15)
 .model arbiter_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .ends arbiter

@@ -99,6 +99,19 @@ while it ramps. A first clamp that reached full current exactly at the settled
 supply stopped the simulator at its corner 0.5 us after the ramp; full current
 is now reached at 90% of the supply.
 
+Controller against the transistor pixel
+---------------------------------------
+
+The first co-simulations ended on code 0: the controller counted no event,
+although the pixel raised req 61 and 73 times in the first two windows. Two
+faults of the bench caused it. The reset started low, so the controller never
+saw a falling edge and its toggle flip-flop stayed unknown. And the input bridges
+had two thresholds (0.4 and 0.6 vdd); between them a bridge reports an unknown
+level, and 0 to unknown to 1 is two rising edges to a flip-flop, so each event
+toggled twice. A bench with an ideal req at a non-aligned period and 170 ps edges
+showed it: code 7 with two thresholds, code 15 with one. The reset now starts
+high and the controller's input bridges have one threshold at vdd/2.
+
 Run time
 --------
 

@@ -150,13 +150,15 @@ def drift():
 COSIM_BODY = """
 * CONTROLLER
 * The reset starts high so that the controller sees a falling edge: its
-* asynchronous reset, the toggle flip-flop's too, acts only on an edge.
+* asynchronous reset, the toggle flip-flop's too, acts only on an edge. The input
+* bridges have one threshold, because an unknown level between two thresholds is
+* a second rising edge to the controller's flip-flops.
 .option rshunt=1e12
 vclock clock 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n 20n)
 vreset_n reset_n 0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0 95n 0 95.1n {{vdd}})
 vstart start 0 pwl(0 0 135n 0 135.1n {{vdd}} 155n {{vdd}} 155.1n 0)
 ainputs [clock reset_n start req] [clock_d reset_n_d start_d req_d] controller_in
-.model controller_in adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=100p fall_delay=100p)
+.model controller_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)
 acontroller [req_d start_d reset_n_d clock_d] [done_d enable_d trim3_d trim2_d trim1_d trim0_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]
 aoutputs [done_d enable_d trim3_d trim2_d trim1_d trim0_d] [done enable trim3_drive trim2_drive trim1_drive trim0_drive] controller_out
