@@ -112,7 +112,9 @@ def charges(name, codes, temperatures, vdd):
 def fitted_code(name, vdd, temperature=None):
     """The code that the nearest-code search picks on a straight line through two codes.
 
-    This stands in for the search on the behavioural model until the model exists.
+    This stands in for the search on the behavioural model until the model exists,
+    so the figures that depend on it are printed under names of their own (fit_*),
+    not under the names that the specification's rows read.
     """
     measured = charges(f"{name}_fit", FIT_CODES, [temperature], vdd)
     low, high = FIT_CODES
@@ -127,8 +129,8 @@ def fitted_code(name, vdd, temperature=None):
 def trim():
     vdd = float(environment("SIGNOFF_VDD"))
     code = fitted_code("trim", vdd)
-    report("code", code)
-    report("charge_fc", charges("trim_at_code", [code], [None], vdd)[code, None])
+    report("fit_code", code)
+    report("fit_charge_fc", charges("trim_at_code", [code], [None], vdd)[code, None])
 
 
 # DRIFT
@@ -136,13 +138,13 @@ def trim():
 def drift():
     vdd = float(environment("SIGNOFF_VDD"))
     code = fitted_code("drift", vdd, 27.0)
-    report("code", code)
+    report("fit_code", code)
     measured = charges("drift_at_code", [code], DRIFT_TEMPERATURES, vdd)
     reference = measured[code, 27.0]
     spread = max(abs(measured[code, temperature] - reference) for temperature in DRIFT_TEMPERATURES)
     for temperature in DRIFT_TEMPERATURES:
         report(f"charge_{temperature:g}c_fc", measured[code, temperature])
-    report("drift_pct", 100 * spread / reference)
+    report("fit_drift_pct", 100 * spread / reference)
 
 
 # CO-SIMULATION
@@ -192,7 +194,7 @@ def cosim():
     bits = [data[f"v(trim{bit})"][-1] > vdd / 2 for bit in range(4)]
     code = sum(1 << bit for bit, high in enumerate(bits) if high)
     report("controller_code", code)
-    report("code_offset", code - expected)
+    report("fit_code_offset", code - expected)
 
 
 COMMANDS = {"trim": trim, "drift": drift, "cosim": cosim}
