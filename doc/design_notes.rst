@@ -85,9 +85,10 @@ The first transient fired a reset pulse at t = 0 because the one-shot's internal
 nets started from an operating point that was not the idle state.
 ``benches/initial_state.spice`` sets the idle state explicitly.
 
-ngspice rejects ``.ic v(xpixel.xhandshake.req_b)`` with a syntax error, while
-the same statement on other nets of that subcircuit is accepted; req_b follows
-state, so it is left out.
+An ``.ic`` on a net that the netlist does not have stops ngspice with ".ic
+syntax error" after a warning about a non-existent node. It was met twice when a
+run folder still held cells from before a net was added; the initial state names
+only nets of the current blocks, and req_b, which follows state, is left out.
 
 Bench references on a supply ramp
 ----------------------------------
