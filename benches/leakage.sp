@@ -15,7 +15,6 @@ leakage: net node current with no input, node held at four levels over its swing
 * below the trip at every corner.
 bhold node 0 v=v(vreset)+pwl(time, 0, 0, 2u, 0, 2.05u, 0.1, 4u, 0.1, 4.05u, 0.2, 6u, 0.2, 6.05u, 0.27, 8u, 0.27)
 
-.ic v(xpixel.pulse)=0 v(xpixel.pulse_b)={vdd} v(xpixel.fire)=0 v(req)=0
 .include benches/initial_state.spice
 .option method=gear reltol=1e-4
 .save i(bhold) v(xpixel.pulse)

@@ -20,9 +20,9 @@ cpulseshot pulse_shot 0 20f
 cpulsebshot pulse_b_shot 0 3f
 
 * PULL-UP ON THE SHOT SUPPLY
-* The resistor stands for the first stage's 3 uA, drawn for the whole pulse.
-xmpullupshot amp_shot pulse_b_shot vdd_shot vdd_shot sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-rstageshot amp_shot 0 400k
+* The resistor stands for the first stage's 5 uA, drawn for the whole pulse.
+xmpullupshot amp_shot pulse_b_shot vdd_shot vdd_shot sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+rstageshot amp_shot 0 240k
 campshot amp_shot 0 2f
 
 * REFIRING WITH FIRE HELD HIGH FROM 40 NS TO 55 NS
@@ -31,7 +31,7 @@ vloop vdd_loop 0 {vdd}
 vnode node_loop 0 pwl(0 0 40n 0 40.2n {vdd} 55n {vdd} 55.2n 0)
 rstageloop vdd_loop amp_loop 200k
 xmampdown amp_loop node_loop 0 0 sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmpullup amp_loop pulse_b_loop vdd_loop vdd_loop sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpullup amp_loop pulse_b_loop vdd_loop vdd_loop sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 camp amp_loop 0 2f
 xmfireup fire_loop amp_loop vdd_loop vdd_loop sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfiredown fire_loop amp_loop 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -19,7 +19,7 @@ xtrip trip_node trip_fire vbench vbias_amp vbench 0 hillock
 vtrip_node trip_node 0 pwl(0 0.3 1u 0.4 16u 0.6)
 ctrip_load trip_fire 0 2f
 
-.ic v(node)=0.3 v(xpixel.pulse)=0 v(xpixel.pulse_b)={vdd} v(xpixel.fire)=0 v(req)=0
+.ic v(node)=0.3
 .include benches/initial_state.spice
 .option method=gear reltol=1e-4
 .save v(node) v(xpixel.fire) v(xpixel.pulse) v(vreset) v(trip_node) v(trip_fire)

@@ -10,7 +10,7 @@ spread: charge per spike at 200 nA and code 8, one mismatch sample a run
 .include benches/pixel_bench.spice
 .include benches/trim_code.spice
 
-.ic v(node)=0.3 v(xpixel.pulse)=0 v(xpixel.pulse_b)={vdd} v(xpixel.fire)=0 v(req)=0
+.ic v(node)=0.3
 .include benches/initial_state.spice
 .option method=gear reltol=1e-4
 .save v(xpixel.pulse)

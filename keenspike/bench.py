@@ -73,8 +73,7 @@ def spiking():
     runs = {current: record(f"spiking_{label}.txt", columns)
             for current, label in ((10e-9, "10n"), (200e-9, "200n"), (1e-6, "1u"))}
 
-    reset_level = float(np.median(runs[10e-9][VRESET]))
-    report("vreset_v", reset_level)
+    report("vreset_v", float(np.median(runs[10e-9][VRESET])))
 
     period = {}
     dead = []
@@ -91,6 +90,8 @@ def spiking():
         margin.append(measure.fire_to_pulse_end(t, data[FIRE], pulse, vdd).min())
 
         if current in (10e-9, 1e-6):
+            # Each run's own quiescent vreset; the line moves only during resets.
+            reset_level = float(np.median(data[VRESET]))
             times = measure.dead_times(t, node, pulse, trip, reset_level, vdd)
             report(f"dead_time_{label}_ns", times.max() * 1e9)
             dead.append(times.max())
@@ -145,8 +146,14 @@ def startup():
 # LEAKAGE
 
 def leakage():
-    data = record("leakage.txt", ["i(bhold)"])
+    vdd = supply()
+    data = record("leakage.txt", ["i(bhold)", PULSE])
     t, current = data["time"], data["i(bhold)"]
+
+    # A reset while the node is held would be read as leakage.
+    if measure.crossings(t, data[PULSE], vdd / 2, "rise").size:
+        raise BenchError("the pixel fired while its node was held")
+
     levels = (2e-6, 4e-6, 6e-6, 8e-6)  # ends of the held steps in the deck
     worst = 0.0
     for end in levels:

@@ -56,7 +56,7 @@ def deck(title, body, control, current=REFERENCE_CURRENT, static_code=True, temp
         f".include {root}/benches/pixel_bench.spice",
         f".include {root}/benches/trim_code.spice" if static_code else "",
         body,
-        ".ic v(node)=0.3 v(xpixel.pulse)=0 v(xpixel.pulse_b)={vdd} v(xpixel.fire)=0 v(req)=0",
+        ".ic v(node)=0.3",
         f".include {root}/benches/initial_state.spice",
         ".option method=gear reltol=1e-4",
         ".control",
@@ -93,7 +93,7 @@ def charges(name, codes, temperatures, vdd):
 
     The codes of one temperature share one ngspice run, so that a mismatch
     sample stays the same throughout; each temperature is a run of its own,
-    because the compiled device models read the temperature only at load.
+    because a temperature set inside one run left the charge unchanged.
     """
     result = {}
     for temperature in temperatures:
@@ -155,7 +155,6 @@ COSIM_BODY = """
 * asynchronous reset, the toggle flip-flop's too, acts only on an edge. The input
 * bridges have one threshold, because an unknown level between two thresholds is
 * a second rising edge to the controller's flip-flops.
-.option rshunt=1e12
 vclock clock 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n 20n)
 vreset_n reset_n 0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0 95n 0 95.1n {{vdd}})
 vstart start 0 pwl(0 0 135n 0 135.1n {{vdd}} 155n {{vdd}} 155.1n 0)

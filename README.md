@@ -18,7 +18,7 @@ keenspike is the pixel front end of a direct-electron detector for 4D-STEM, in I
 
 ## Results
 
-All figures are from the schematic (estimated wiring, no layout yet) and come from one whole run of `signoff run signoff/keenspike.toml` by `.ci/run` on a clean clone. Where a row is judged at several corners the worst is given, with its corner; the per-corner figures of every run are written to `build/signoff/keenspike/spec/table.md` and `values.csv`.
+All figures are from the schematic (estimated wiring, no layout yet) and come from the whole run of `signoff run signoff/keenspike.toml` that `.ci/run` made on a clean clone of the commit that last changed this table. Where a row is judged at several corners the worst is given, with its corner; the per-corner figures of every run are written to `build/signoff/keenspike/spec/table.md` and `values.csv`.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -61,14 +61,14 @@ Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulati
 |---|---|---|
 | node | analog | sensor electrode and integrating node |
 | vreset | bias | reset level: the array's replica of the first stage less 0.30 V |
-| vbias_amp | bias | PMOS gate from the array's 3 uA mirror, starves the first stage |
-| vbias_oneshot | bias | NMOS gate from the array's 3 uA mirror, starves the one-shot delays |
+| vbias_amp | bias | PMOS gate from the array's 5 uA mirror (0.5/0.13 um diode), starves the first stage |
+| vbias_oneshot | bias | NMOS gate from the array's 3 uA mirror (0.5/2 um diode), starves the one-shot delays |
 | trim0 to trim3 | input | trim code, static, trim3 is the MSB |
 | req | output | request, active high, four-phase |
 | ack | input | acknowledge, active high |
 | vdd, vss | supply | 1.2 V (1.14 to 1.26 V) |
 
-vreset must track the trip voltage of a replica of the first stage (starving PMOS 0.5/0.5 um from the vbias_amp mirror, input PMOS 0.3/0.13 um, input NMOS 0.4/2 um, input tied to output) less a temperature-stable 0.30 V, with a source impedance that lets the node settle within the pulse (the benches use 200 ohm and 1 pF).
+vreset must track the trip voltage of a replica of the first stage (input PMOS 0.15/0.13 um, starving PMOS 0.5/0.13 um from the vbias_amp mirror, input NMOS 0.15/0.7 um, input tied to output) less a temperature-stable 0.30 V, with a source impedance that lets the node settle within the pulse (the benches use 200 ohm and 1 pF).
 
 ## Layout of the project
 
