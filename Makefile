@@ -9,16 +9,20 @@ COSIM_DIR := build/cosim
 COSIM_TARGETS := 64 1024
 COSIM_SOURCES := rtl/trim_controller_cosim.sv rtl/trim_controller.sv
 
-.PHONY: all signoff test cosim sim clean
+LAYOUT_DIR := build/layout
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all signoff test cosim sim layout layout-plot clean
 
 all: signoff
 
 # SIGN-OFF
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # One bench at one corner while designing: make sim BENCH=spiking CORNER=tt
-sim: cosim
+sim: cosim layout
 	$(SIGNOFF) sim signoff/keenspike.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
@@ -31,6 +35,16 @@ cosim: $(foreach target,$(COSIM_TARGETS),$(COSIM_DIR)/trim_controller_$(target).
 $(COSIM_DIR)/trim_controller_%.vvp: $(COSIM_SOURCES)
 	mkdir -p $(COSIM_DIR)
 	iverilog -g2012 -Wall -s trim_controller_cosim -P trim_controller_cosim.TARGET=$* -o $@ $(COSIM_SOURCES)
+
+# LAYOUT
+layout: $(LAYOUT_DIR)/pixel.gds
+
+$(LAYOUT_DIR)/pixel.gds: layout/pixel.py $(wildcard circuits/*.spice)
+	mkdir -p $(LAYOUT_DIR)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/pixel.py -rd output=$@
+
+layout-plot: $(LAYOUT_DIR)/pixel.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py -rd source=$< -rd output=doc/pixel_layout.png
 
 clean:
 	rm -rf build

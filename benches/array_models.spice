@@ -3,6 +3,30 @@
 
 .subckt array_bias vbias_amp vbias_oneshot vreset vbench vss
 
+xmirrors vbias_amp vbias_oneshot mirror_amp vbench vss array_mirrors
+
+* REPLICA RESET REFERENCE
+* The array finds the amplifier's static trip with two servo loops on sixteen-fold
+* copies (m=16 draws a quarter of one copy's threshold mismatch). The first holds
+* a copy of the sense stage at half the supply, which gives the level of amp at the
+* sense threshold; the second holds a copy of the first stage's output at that
+* level. Each loop sees one stage's gain of about 10 and settles in about 0.2 us. A
+* loop around the whole amplifier saw a gain of up to 50000 and was unstable at ss.
+emid half vss vbench vss 0.5
+xsensecopy amp_reference sense_reference vbench vss replica_sense
+gsense vss amp_reference sense_reference half 80u
+csense amp_reference vss 10p
+xstagecopy replica stage_output mirror_amp vbench vss replica_stage
+gtrip replica vss amp_reference stage_output 60u
+ctrip replica vss 10p
+ereference reference vss replica vss 1
+vswing reference reset_source 0.3
+rline_reset reset_source vreset 200
+cdecouple_reset vreset vss 1p
+.ends array_bias
+
+.subckt array_mirrors vbias_amp vbias_oneshot mirror_amp vbench vss
+
 * REFERENCE CURRENTS
 * Temperature-independent, and scaled with the bench supply while it ramps, as a
 * bandgap reference would be; an ideal current into an unpowered diode drives its
@@ -20,17 +44,7 @@ boneshot vbench mirror_oneshot i=3u*min(max(v(vbench, vss)/{0.9*vdd}, 0), 1)
 xmmirror_oneshot mirror_oneshot mirror_oneshot vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 rline_oneshot mirror_oneshot vbias_oneshot 10k
 cdecouple_oneshot vbias_oneshot vss 1p
-
-* REPLICA RESET REFERENCE
-* A copy of the first stage with its input tied to its output sits at the trip voltage.
-xmreplica_p replica_tail replica vbench vbench sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmreplica_starve replica mirror_amp replica_tail vbench sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmreplica_n replica replica vss vss sg13_lv_nmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-ereference reference vss replica vss 1
-vswing reference reset_source 0.3
-rline_reset reset_source vreset 200
-cdecouple_reset vreset vss 1p
-.ends array_bias
+.ends array_mirrors
 
 * ARBITER
 * Answers each req edge after 5 ns with 100 ps edges behind 1 kohm.
@@ -44,3 +58,17 @@ cack ack vss 2f
 .model arbiter_delay d_buffer(rise_delay=5n fall_delay=5n input_load=1e-15)
 .model arbiter_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .ends arbiter
+
+* REPLICA COPIES
+* Devices of circuits/hillock.spice, sixteen-fold; tests/test_replica.py holds
+* them equal.
+.subckt replica_stage node amp vbias_amp vdd vss
+xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.22u l=0.13u as=0.075p ad=0.075p ps=1.12u pd=1.12u m=16
+xmnin amp node vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=16
+.ends replica_stage
+
+.subckt replica_sense amp sense vdd vss
+xmsense cascode amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=16
+xmcascode sense vss cascode vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=16
+xmload sense vdd vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=16
+.ends replica_sense

@@ -14,9 +14,9 @@ spiking: trip, dead time, rate linearity and amplifier edges at code 8
 * A second hillock on the bench supply, its node ramped slowly by a source. The
 * source holds the node, so the feedback capacitor cannot kick it and the trip is
 * read where the first stage's output reaches the second stage's threshold. The
-* sweep crosses the trip at about 13 mV/us, a quarter of the node's slope at 10 nA.
-xtrip trip_node trip_fire vbench vbias_amp vbench 0 hillock
-vtrip_node trip_node 0 pwl(0 0.3 1u 0.4 16u 0.6)
+* sweep crosses the trip at about 16 mV/us, under a third of the node's slope at 10 nA.
+xtrip trip_node trip_fire 0 vbench vbias_amp vbench 0 hillock
+vtrip_node trip_node 0 pwl(0 0.3 1u 0.4 17u 0.66)
 ctrip_load trip_fire 0 2f
 
 .ic v(node)=0.3

@@ -21,11 +21,4 @@ xmpreqb req_b state vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 xmnreqb req_b state vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light on state, fanout of five into the driver
 xmpreq req req_b vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; under 0.3 ns into 100 fF at ss 1.14 V 70 C
 xmnreq req req_b vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 2:1 for balanced edges
-
-* WIRING ESTIMATES
-cwstate state vss 0.5f ; local
-cwstateb state_b vss 0.5f ; local
-cwstatepull state_pull vss 0.2f ; inside the stack
-cwstatebpull state_b_pull vss 0.2f ; inside the stack
-cwreqb req_b vss 1f ; local, and the wide driver's gate lead
 .ends handshake

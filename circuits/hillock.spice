@@ -1,18 +1,20 @@
-.subckt hillock node fire pulse_b vbias_amp vdd vss
+.subckt hillock node fire pulse pulse_b vbias_amp vdd vss
 
 * STARVED FIRST STAGE
-* Short starving devices keep the output resistance at the trip near 0.75 MOhm,
-* so that amp follows the node within about 1.4 ns.
-xmpin tail node vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; switch only, on over the whole swing
-xmstarve amp vbias_amp tail vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 5 uA from the array mirror
-xmnin amp node vss vss sg13_lv_nmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; trip near 0.5 V at 5 uA and above 0.47 V at ff 70 C, so the reset switch stays off
+* The input PMOS of an inverter would sit on at every level of the node's swing
+* and only eat the headroom of the starving device, so the stage is the input NMOS
+* against the array's current. The starving device has its source on vdd like the
+* array's diode, and the stage carries that current at its trip at every corner.
+xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.22u l=0.13u as=0.075p ad=0.075p ps=1.12u pd=1.12u ; 2.2 uA from the array's 0.5/0.13 diode at 5 uA; short for a low output resistance
+xmnin amp node vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; strong inversion holds the trip at 0.46 V at ff 70 C, so the off reset switch leaks under 70 pA
 xmpullup amp pulse_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; returns amp to vdd early in the pulse
 
 * SECOND STAGE
 * The sense stage is cascoded so that its gain puts no Miller capacitance on amp.
 xmsense cascode amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.5 fF of gate on amp
 xmcascode sense vss cascode vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; gate at vss holds cascode near 0.6 V
-xmload sense vdd vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 1 uA load sets the threshold
+xmload sense vdd vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak load, each step stronger costs 0.05 uW at 100 nA
+xmsensereset sense pulse vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; drops fire early in the pulse, so the feedback's down kick lands while the reset is on
 xmbufp firebar sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives only the output stage
 xmbufn firebar sense vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmoutp fire firebar vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 9 fF of feedback and one-shot load in about 50 ps
@@ -20,11 +22,4 @@ xmoutn fire firebar vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1
 
 * FEEDBACK
 xcfb node fire cap_cmim w=2u l=2u ; 6 fF, kicks the node by about 36 mV
-
-* WIRING ESTIMATES
-cwtail tail vss 0.2f
-cwamp amp vss 0.3f
-cwcascode cascode vss 0.2f
-cwsense sense vss 0.3f
-cwfirebar firebar vss 0.3f
 .ends hillock

@@ -10,7 +10,7 @@ xmpfire stack_p fire vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 xmpdone state_b width_pending stack_p vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; the ending edge is the timed one
 xmpkeep state_b state stack_p vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, either stack overrides it
 xmnkeep state_b state stack_n vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, either stack overrides it
-xcskew state_b vdd cap_cmim w=1u l=1u ; 1.5 fF, lifts state_b with the supply
+xcskew state_b vdd cap_cmim w=1.15u l=1.15u ; 2 fF, lifts state_b with the supply; the smallest MIM the kit draws
 
 * OUTPUT BUFFERS
 xmpstate state state_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; light load on the stacks
@@ -26,9 +26,9 @@ xmnpulse pulse pulse_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 * start until the width runs out, and low while idle.
 xmpwidth width_ramp pulse vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; recharges the ramp within 0.2 ns
 xmnwidth width_ramp pulse width_tail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch only, the starved device limits
-xmnwidthstarve width_tail vbias_oneshot vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same as the array diode, copies 3 uA
-xmpwidthdone width_done width_ramp vdd vdd sg13_lv_pmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; length sets 1.5 ns at 3 uA
-xmnwidthdone width_done width_ramp vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the PMOS, trips near 0.45 V
+xmnwidthstarve width_tail vbias_oneshot vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 12 uA from the 3 uA diode: the drawn ramp carries 4 fF of wiring, and the reset still settles to a millivolt
+xmpwidthdone width_done width_ramp vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; light gate on the ramp
+xmnwidthdone width_done width_ramp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the PMOS, trips near 0.45 V
 xmppendingpulse pending_pull pulse_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair, rises long before the width runs out
 xmppendingdone width_pending width_done pending_pull vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair, rises long before the width runs out
 xmnpendingpulse width_pending pulse_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the pull-up stack on while idle
@@ -40,18 +40,4 @@ xmnrefractory refractory_ramp pulse_b refractory_tail vss sg13_lv_nmos w=0.3u l=
 xmnrefractorystarve refractory_tail vbias_oneshot vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same as the array diode, copies 3 uA
 xmpreadyout ready refractory_ramp vdd vdd sg13_lv_pmos w=0.3u l=0.33u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; length sets 1.5 ns at 3 uA
 xmnreadyout ready refractory_ramp vss vss sg13_lv_nmos w=0.6u l=0.33u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the PMOS, trips near 0.45 V
-
-* WIRING ESTIMATES
-cwstackn stack_n vss 0.2f ; inside the stack
-cwstackp stack_p vss 0.2f ; inside the stack
-cwstateb state_b vss 0.5f ; local
-cwstate state vss 0.5f ; local
-cwwidthramp width_ramp vss 0.5f ; local, part of the width
-cwwidthtail width_tail vss 0.3f ; inside the stack
-cwwidthdone width_done vss 0.5f ; local
-cwpendingpull pending_pull vss 0.2f ; inside the stack
-cwwidthpending width_pending vss 1f ; back across to the C-element
-cwrefractoryramp refractory_ramp vss 0.5f ; local, part of the refractory time
-cwrefractorytail refractory_tail vss 0.3f ; inside the stack
-cwready ready vss 1f ; back across to the C-element
 .ends oneshot

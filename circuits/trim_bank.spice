@@ -2,21 +2,21 @@
 
 * UNIT CAPACITORS
 * Each unit is its own instance so that every unit draws its own mismatch.
-xc0a node bottom0 cap_cmim w=2.3u l=2.3u ; 7.9 fF unit, 4% of the node
-xc1a node bottom1 cap_cmim w=2.3u l=2.3u
-xc1b node bottom1 cap_cmim w=2.3u l=2.3u
-xc2a node bottom2 cap_cmim w=2.3u l=2.3u
-xc2b node bottom2 cap_cmim w=2.3u l=2.3u
-xc2c node bottom2 cap_cmim w=2.3u l=2.3u
-xc2d node bottom2 cap_cmim w=2.3u l=2.3u
-xc3a node bottom3 cap_cmim w=2.3u l=2.3u
-xc3b node bottom3 cap_cmim w=2.3u l=2.3u
-xc3c node bottom3 cap_cmim w=2.3u l=2.3u
-xc3d node bottom3 cap_cmim w=2.3u l=2.3u
-xc3e node bottom3 cap_cmim w=2.3u l=2.3u
-xc3f node bottom3 cap_cmim w=2.3u l=2.3u
-xc3g node bottom3 cap_cmim w=2.3u l=2.3u
-xc3h node bottom3 cap_cmim w=2.3u l=2.3u
+xc0a node bottom0 cap_cmim w=2.2u l=2.2u ; 7.3 fF unit, 3.4% of the drawn node at code 8
+xc1a node bottom1 cap_cmim w=2.2u l=2.2u
+xc1b node bottom1 cap_cmim w=2.2u l=2.2u
+xc2a node bottom2 cap_cmim w=2.2u l=2.2u
+xc2b node bottom2 cap_cmim w=2.2u l=2.2u
+xc2c node bottom2 cap_cmim w=2.2u l=2.2u
+xc2d node bottom2 cap_cmim w=2.2u l=2.2u
+xc3a node bottom3 cap_cmim w=2.2u l=2.2u
+xc3b node bottom3 cap_cmim w=2.2u l=2.2u
+xc3c node bottom3 cap_cmim w=2.2u l=2.2u
+xc3d node bottom3 cap_cmim w=2.2u l=2.2u
+xc3e node bottom3 cap_cmim w=2.2u l=2.2u
+xc3f node bottom3 cap_cmim w=2.2u l=2.2u
+xc3g node bottom3 cap_cmim w=2.2u l=2.2u
+xc3h node bottom3 cap_cmim w=2.2u l=2.2u
 
 * SWITCHES
 * Sources sit at vreset, not vss: an off switch then has its gate 0.2 V below its
@@ -26,10 +26,4 @@ xms0 bottom0 trim0 vreset vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 xms1 bottom1 trim1 vreset vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xms2 bottom2 trim2 vreset vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xms3 bottom3 trim3 vreset vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-
-* WIRING ESTIMATES
-cwb0 bottom0 vss 0.3f
-cwb1 bottom1 vss 0.5f
-cwb2 bottom2 vss 0.8f
-cwb3 bottom3 vss 1.2f
 .ends trim_bank

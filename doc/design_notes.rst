@@ -8,46 +8,120 @@ the bench that gave them.
 Amplifier lag
 -------------
 
-The plan puts the second stage's threshold near vdd - 0.15 V, so that the
-feedback engages after a small swing of the first stage's output, where that
-output is still fast. With sg13_lv PMOS devices (|Vt| about 0.45 V) an inverter
-on amp cannot switch that high: a weak pull-down only slows the output, and the
-threshold stops near 0.77 V. The lag is then set by the first stage's time
-constant at its trip, r1 x C_amp, because amp follows a slow ramp one time
-constant late. An AC run at the trip gave r1 = 1.36 MOhm and C_amp = 5.9 fF
-(8 ns) for the second attempt below; most of C_amp was the Miller capacitance of
-the sense inverter, whose gain at its threshold is about 15.
+The first cut put the starving PMOS below the input PMOS, so its source sat on
+a node below vdd while the array's diode has its source on vdd. At the trip the
+stage carried 2.33 uA at tt and only 0.81 uA at ss_cold against the 5 uA set,
+and the lag from trip to fire grew to 3.8 ns at ss_cold. Over the node's swing
+(0.2 to 0.6 V) the input PMOS of that inverter is always on, so it only ate the
+starving device's headroom. We removed it: the first stage is now the input
+NMOS against a PMOS current source whose source is on vdd, a half-width copy of
+the array's 0.5/0.13 um diode. The hillock block bench reads 2.13 to 2.66 uA
+at the static trip over the five corners and the crossed corners, against a
+design value of 2.5 uA. The replica in the array's bench model copies the new
+stage with its input tied to its output.
 
-The trip reference matters as much: the copy of the hillock that gives the trip
-lags its own sweep by the same time constant, so a sweep at 25 mV/us read the
-trip 0.1 mV high, which hides 2 ns of lag at 10 nA. The spiking bench sweeps at
-13 mV/us, a quarter of the node's slope at 10 nA.
+The lag is set by the first stage's gain-bandwidth at the trip. The input NMOS
+must run in strong inversion: its trip sets vreset (0.30 V below it), and below
+about 0.16 V of vreset the off reset switch leaks more than row 5 allows at ff
+70 C. A 0.2/1 um input held the trip at 0.44 V there against the exact reference
+(vreset 0.141 V, 107 pA through the switch alone in an own run), and the built
+0.15/1 um input holds it at 0.46 V (vreset 0.164 V, 66 pA on the leakage bench).
+A wider input with more gm per current dropped the trip to 0.415 V and leaked
+133 pA. The power row binds the current. The stage draws its trip current over
+the last 30 to 80 mV of every ramp, so the first stage dominates the 100 nA
+power, and 3 uA gave 2.29 uW at tt.
 
-Recorded attempts on the dead-time row (row 1, 3 ns):
+Recorded attempts on the dead-time row after the redesign (own runs of the
+schematic without wiring estimates, trip to the pulse's end at 1 uA unless the
+spiking bench is named):
 
-1. Two inverters, the second with a 0.15/4 um pull-down for a high threshold.
-   The long gate loaded amp with about 8 fF; lag 3.6 to 5 ns at 1 uA in a
-   hillock-only run.
-2. Second stage as a minimum inverter with a stacked pull-down, followed by two
-   inverters that drive the feedback capacitor; first stage at 3 uA with a
-   0.4/2 um input. Spiking bench: 4.6 ns at tt, 6.7 to 8.6 ns over the other
-   corners (whole sign-off run).
-3. Sense stage cascoded (PMOS on amp, PMOS cascode with its gate at vss, 1 uA
-   NMOS load), which removes the Miller capacitance (C_amp 1.9 fF); first stage
-   at 5 uA with short starving devices, r1 about 0.75 MOhm at the trip. Spiking
-   bench: 2.77 ns at tt, which meets the row; about 5 ns at ss_cold (with the
-   0.26 um input, before it was lengthened for leakage).
+1. NMOS common-source input (0.5/2 um) at 3 uA with the first cut's sense stage
+   and 1.5 ns pulse. Lag 1.85 ns at tt and 2.04 ns at ss_cold at 1 uA, rate
+   ratio 0.947 at both, but 2.29 uW at 100 nA (row 6 allows 2 uW). A plain
+   inverter as the sense stage was slower (lag 2.4 ns at tt), because its Miller
+   capacitance loads amp.
+2. 2.5 uA, input 0.2/1 um, pulse width cut to 1.0 ns. Power 1.88 uW. Trip to the
+   pulse's end 3.19 ns at tt and 3.91 ns at ss_hot, rate ratio 0.947 to 0.956
+   at all five corners. The pulse stayed long because fire fell only 0.73 ns
+   into the pulse at ss_hot, where the weak sense load discharges the sense
+   node slowly.
+3. An NMOS on pulse resets the sense node, so fire falls early and the
+   feedback capacitor's down kick lands within the reset, and the one-shot's
+   minimum width is about 0.8 ns at tt. Spiking bench: dead time 2.74 ns at tt
+   (met), 3.85 ns at ss_hot and 4.31 ns at ss_cold. The worst case is now 10 nA,
+   where the loop regenerates from a very slow ramp with a time constant of
+   about 0.4 ns at ss. A sense load of 0.15/2 um gave 3.38 ns at ss_hot but
+   2.12 uW at tt, and a 12 fF feedback capacitor gave 3.74 ns.
+4. As built, after the design review of the redesign (cases D1 to D8). The
+   reset level moved with temperature, because the width of attempt 3 left the
+   node 18 mV above vreset at ss 70 C, and the charge drifted 4.3% from 0 to
+   70 C. The minimum width is now about 1 ns, the input NMOS 0.15/1 um (trip
+   0.46 V at ff 70 C, against the exact reference below) and the sense load
+   0.15/4 um. Own runs at 1.2 V and 200 nA, code 8: drift at most 0.9% at tt,
+   1.5% at ss and 0.6% at ff. Spiking bench at tt: dead time 3.15 ns at 10 nA
+   and 2.84 ns at 1 uA, rate ratio 0.957, power 1.89 uW.
 
-The row stays open at the slow corners.
+The row stays open. The lag, the one-shot's start and the reset's settling at
+ss 70 C leave no room under 3 ns within the power and drift rows, and a faster
+first stage needs more current than row 6 allows: the stage draws its trip
+current over the last 30 to 80 mV of every ramp.
+
+Wiring matters most on amp. An added 1.5 fF there lengthened the lag at 1 uA
+by 0.9 ns in an own run, against 0.16 ns for the same on sense and 0.09 ns for
+2 fF on firebar with 5 fF on fire. The layout keeps amp's wiring short.
 
 Trip and leakage
 ----------------
 
-The first version of attempt 3 had a 0.15/0.26 um input NMOS. Its trip fell to
+In the first cut, a 0.15/0.26 um input NMOS was tried first. Its trip fell to
 0.42 V at ff 70 C, vreset to 0.12 V, and the reset NMOS leaked 209 pA at the top
 of the swing (leakage bench: 227 pA, against 100 pA). A 0.7 um input keeps the
 trip at 0.47 V there; the leakage bench reads 46 pA at ff_hot, at the cost of
 about 0.4 ns of lag.
+
+Reset reference
+---------------
+
+The first cut's replica tied a copy of the first stage's input to its output,
+so it sat where amp equals the node. The pixel trips where amp reaches the sense
+stage's threshold, and with the short starving device the difference moved from
++3 to -5 mV over 0 to 70 C at tt and reached -22 mV at ff 70 C. The charge then
+drifted 4.3% over temperature.
+
+A first fix servoed a copy of the whole amplifier until its fire stood at half
+the supply. Its loop saw the amplifier's gain from node to fire, 13000 to 50000,
+and crossed unity at 30 to 40 MHz with a negative phase margin at ss (a 29.5 MHz
+oscillation at ss_cold), and it took 45 us to settle after the supply ramp. The
+reference now uses two loops, each around one stage. One holds a copy of the
+sense stage at half the supply and so finds the level of amp at the sense
+threshold; the other holds a copy of the first stage's output at that level, and
+its node is the static trip. Each loop sees a gain of about 10, rings by under
+0.1 mV between spikes and settles about 0.2 us after the supply ramp. vreset is
+the trip less 0.30 V: 0.239 V at tt, 0.322 V at ss_cold and 0.165 V at ff_hot,
+within 0.3 mV of the single-loop values. The copies are sixteen-fold (m=16),
+which in the kit's models draws a quarter of one copy's threshold and mobility
+mismatch, but not of the width and length offsets. A single copy added its own
+mismatch to every sample (11% sigma of the charge over eight samples), against
+4.3% with the sixteen-fold copy. The DC operating point of the open loops needs
+a nodeset near the trip, which the decks' idle state gives.
+
+Dead time and the lost time
+---------------------------
+
+The first cut's dead time ended at the node's entry into the 10 mV band while
+the reset switch was still on, and read 2.77 ns at tt against 3.43 ns of time
+lost per spike from the rates. The dead time now runs from the trip crossing
+until the switch is off (pulse falling through vdd/2) and the node stays within
+10 mV of the straight line that it follows once it integrates again. The spiking
+bench prints ``dead_less_lost_ns``, the dead time at 1 uA less the lost time.
+It reads 0.17 to 0.28 ns at tt and ff, 0.40 ns at ss_cold and 0.56 ns at
+ss_hot. The difference is not a fault of the measure. While the switch is on,
+the sensor current flows through it and holds the node I x R_on above vreset,
+so the node is released about 2.7 mV higher at 1 uA than at 10 nA at ss_hot
+(the level extended back to the switch's opening: 0.2658 V against 0.2631 V).
+That charge is not lost, and the lost time falls short of the dead time by
+about C_node x R_on, the switch's own time constant, which is largest at ss
+70 C. The dead time is the larger of the two and judges row 1.
 
 Reset charge at the end of the pulse
 ------------------------------------
@@ -56,11 +130,10 @@ The reset NMOS (2.5/0.35 um) leaves about 4.6 fC on the node as it turns off,
 a step of -23 mV that took the node out of the 10 mV band at the pulse's end. A
 half-size dummy on pulse_b cancelled the step to -5 mV, but its gate sits at
 1.2 V over the node and its tunnelling current put 84 pA into the node at tt
-(leakage bench). The dummy was removed. The dead time now ends at the node's
-last entry into the band before the pulse starts to fall (0.9 vdd), and the step
-that follows is reported on its own as ``reset_step_mv`` (-17 mV). The step is
-a fixed part of the charge per spike, which the trim absorbs; its drift is held
-by the drift row.
+(leakage bench). The dummy was removed. The step is reported on its own as
+``reset_step_mv`` (-13 to -23 mV over the corners). It is a fixed part of the
+charge per spike, which the trim absorbs, and its drift is held by the drift
+row.
 
 Trim switches leaking through floating plates
 ---------------------------------------------
@@ -113,12 +186,83 @@ toggled twice. A bench with an ideal req at a non-aligned period and 170 ps edge
 showed it: code 7 with two thresholds, code 15 with one. The reset now starts
 high and the controller's input bridges have one threshold at vdd/2.
 
+ngspice lowercases the .vvp path that d_cosim is given. A checkout whose path
+holds capitals then runs with no controller, and the bench reports only that
+the controller did not finish.
+
 Run time
 --------
 
 A tran step of 100 ps capped the internal step at 100 ps, and the spiking bench
 took 456 s. Steps of 1 ns (10 nA) and 0.2 ns (200 nA, 1 uA) bring it to about
 50 s with the same figures.
+
+A whole CI run of the first cut took 23.6 minutes on 8 cores for 80 CPU minutes,
+bound by its longest bench. The table gives wall and CPU seconds per bench,
+measured with other simulations running on the machine, before and after the
+cuts below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before (wall / CPU s)
+     - After
+     - What takes the time
+   * - cosim
+     - tt, ss_cold
+     - 993 / 926, 1030 / 941
+     - 797 / 752, 834 / 790
+     - the transistor pixel over the five 64-spike windows
+   * - startup
+     - tt, ss_cold
+     - 242 / 240, 200 / 198
+     - 59 / 59, 57 / 57
+     - the four 1 uA runs, which kept firing after the event
+   * - startup
+     - ss_hot, ff_cold, ff_hot
+     - 219, 243, 209
+     - 60, 59, 57
+     - as above
+   * - spiking
+     - tt, ss_cold
+     - 62, 58
+     - unchanged
+     - the 10 nA run, 17 us with a 1 ns step cap
+   * - events
+     - tt
+     - 64
+     - unchanged
+     - the 10 nA and 100 nA runs
+   * - trim, spread
+     - tt
+     - 139 / 519, 92 / 518
+     - unchanged
+     - 10 and 30 mismatch samples
+   * - drift
+     - tt
+     - 103
+     - unchanged
+     - five 1.5 us runs at 0.2 ns
+
+Each startup run now stops once its event has completed: a three-flop detector
+in the deck sees the first handshake after the ramp that answers a reset, and
+``stop when`` ends the run. The detector can only stop a run late, and the
+measure still finds the event in the record or fails. The step cap went from
+0.5 to 1 ns, which moves ``first_event_us`` by at most 0.24 ns. A 5 ns cap moved
+it by up to 4 ns and stopped one run with "timestep too small".
+
+In the cosim bench 77% of the time is the transistors' evaluation. The analog
+50 MHz clock costs 25 to 30% of the run and the 1 ns step cap on the slow ramps
+another third, while the event exchange with Icarus costs about 10%. The run now
+saves only the five vectors it reads and stops when done rises, at about
+98.8 us. A clock inside the Icarus wrapper with a 2 to 20 ns cap would save half
+the run, but those runs stopped with "timestep too small" part way through the
+search, and so does the pixel alone at about one spike in 100 to 200 with caps
+from 1 to 20 ns, at the amplifier's sense stage switching after a large step.
+We kept the stepping that has passed every full run. The controller's code is
+read when done rises; the RTL holds it afterwards.
 
 One-shot and handshake
 ----------------------
@@ -130,3 +274,58 @@ idle.
 
 Driving req from the latch's state_b let a pulse that overlapped ack raise req
 while ack was high. req now follows state, so ack wins.
+
+Wiring of the drawn pixel
+-------------------------
+
+The first drawing put every net on a track of one routing channel between the
+NMOS and PMOS rows. Its extraction loaded amp with 4.1 fF, sense with 6.0 fF,
+firebar with 6.2 fF and fire with 10.7 fF, against 0.3 to 0.5 fF estimated, and
+the spiking bench read 13 ns of dead time at tt. The amplifier is now drawn as a
+compact core with a local channel of its own nets, its devices placed along the
+signal and paired on shared diffusion, and the feedback capacitor above its
+output end: amp 1.1 fF, cascode 0.13 fF, sense 1.4 fF, firebar 1.0 fF and fire
+3.3 fF. ``signoff/pixel_layout.toml`` holds each of these under its target, so
+that a change of the drawing that loads the amplifier fails the sign-off.
+
+The one-shot is still drawn on the shared channel: state_b carries 10 fF of
+wiring, width_pending 8 fF, ready 9 fF and width_ramp 4 fF. The ramp's wiring
+alone stretched the pulse to 2.8 ns at tt and the dead time to 5.95 ns. The
+width's starving device was widened from 0.4/2 to 2/2 um (12 uA from the 3 uA
+diode) for the drawn ramp, which brought the extracted dead time at tt to
+4.29 ns, with the pulse still ending about 1 ns after fire falls. On the
+schematic, without the ramp's wiring, the pulse is now shorter than the reset
+needs; only the extracted pixel is judged. A compact one-shot core like the
+amplifier's is the next step for the dead time.
+
+The drawn node carries 19 fF of wiring, and the charge at code 8 rose to
+66.2 fC at tt against the 66 fC of the typical row; the switched wiring raised
+the power at 100 nA to 2.10 uW against 2 uW. The main MIM is now the kit's
+smallest (2 fF), the trim unit 2.2 um (7.3 fF, 3.4% of the drawn node) and the
+first stage 2.2 uA (starving device 0.22/0.13 um, sense load 0.15/5 um): 63.0 fC
+and 1.89 uW at tt. The lower current lowered the trip at ff 70 C to 0.445 V and
+the node leaked 106 pA; a 2 um reset switch in place of 2.5 um leaks 84 pA.
+Extracted spiking bench after these changes: dead time 4.73 ns at tt, 7.45 ns
+at ss_cold, 7.02 ns at ss_hot and 3.93 ns at ff_hot, rate ratio 0.922 (ss_hot)
+to 0.945.
+
+Crossed corners
+---------------
+
+Each block's shortest bench (hillock, one-shot and handshake block benches, and
+the spiking bench for the integrator and the whole pixel) was run once outside
+CI at five crossings of the corners: ss at 1.14 V and 0 C with wcs passives, ff
+at 1.14 V and 70 C with bcs passives, ss at 1.14 V and 70 C with bcs passives,
+ff at 1.26 V and 0 C with wcs passives, and ss at 1.26 V and 0 C with wcs
+passives. The runs used the extracted pixel as drawn before the last resizing
+(first stage at 2.5 uA, 2.5 um reset switch). Every block worked at each
+crossing except one bench: the hillock block bench did not find its operating
+point at ff, 1.26 V, 0 C with wcs passives, because the reference's open servo
+loops had no DC solution guess there. The bench now takes the bias mirrors
+alone, and reads 2.60 uA at the locked ff_cold corner. Elsewhere the first stage
+carried 2.10 to 2.54 uA at its trip, the one-shot block's pulse was 0.52 to
+0.67 ns wide with the hold after fire between 0.28 and 0.51 ns, the handshake's
+req rose in at most 0.23 ns with one request a pulse, the rate ratio was 0.926
+to 0.955 and the amplifier gave two edges a spike. The dead time missed 3 ns at
+every crossing (3.46 to 6.78 ns), as at the locked corners. These runs are not
+part of CI.

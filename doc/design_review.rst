@@ -4,7 +4,13 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 saw only the requirements and the plan. They worked concrete cases by hand, with
 no simulation, and reported faults R1 to R9. A second reading of the plan added
-cases C1 and C2. The plan was changed as each fix says; no limit was eased.
+cases C1 and C2. The first cut was then read as built, with its netlists, the
+spiking runs at tt and ss_cold and a whole CI run, which gave R10 to R12. The
+redesign of the first stage and the reset pulse that followed was read by one
+more reviewer who had no part in it and saw only the specification and the
+design, and who worked its cases with hand calculation and small ngspice runs
+(cases D1 to D8). Its fixes were read in turn by one more such reviewer (cases
+E1 to E4). The plan was changed as each fix says; no limit was eased.
 
 The last column names what covers each case. Bench names are those of
 ``signoff/keenspike.toml``; "at five corners" means every corner of the
@@ -116,3 +122,141 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
        the fourth count is stored.
      - ``tests/test_search.py`` worked example; ``benches/cosim_smoke.sp``
        (ends on the upper code only through the fifth window); the cosim bench.
+   * - R10
+     - The first stage's starving PMOS sat below the input PMOS, so its source
+       was not on vdd like the array's diode. At the trip the stage carried
+       2.33 uA at tt and 0.81 uA at ss_cold against 5 uA, and lagged 3.8 ns at
+       ss_cold.
+     - serious
+     - The input PMOS, always on over the node's swing, was removed. The
+       stage is the 0.2/1 um input NMOS against a 0.25/0.13 um PMOS source on
+       vdd, half the array's diode (2.5 uA). The replica copies the stage.
+     - ``hillock_block`` bench, row ``first_stage_current`` (2.0 to 2.5 to
+       3.0 uA) at five corners; crossed corners in the design notes (2.13 to
+       2.66 uA).
+   * - R11
+     - The dead time ended at the node's entry into the 10 mV band while the
+       switch was still on: 2.77 ns printed at tt against 3.43 ns lost.
+     - serious
+     - The dead time runs until the switch is off and the node stays within
+       10 mV of the line it then integrates along. An NMOS on the pulse resets
+       the sense node, so fire falls early, and the pulse's minimum width was
+       cut from 1.5 to about 0.8 ns, the reset's settling at ss 70 C.
+     - spiking bench at five corners: ``dead_time_ns``, with ``lost_time_ns``
+       and ``dead_less_lost_ns`` beside it (the gap of up to 0.56 ns at ss_hot
+       is the switch's own time constant, see the design notes);
+       ``tests/test_measure.py`` dead-time cases.
+   * - R12
+     - A whole CI run took 23.6 minutes on 8 cores, bound by the cosim bench
+       (894 s) and the startup runs (about 265 s a corner).
+     - minor
+     - A table of bench times in the design notes, and shorter runs where the
+       measures allow.
+     - The CI run's own time, in the design notes.
+   * - D1
+     - Dead time over 3 ns at ss: 3.09 ns at ss_cold and 3.21 ns at ss_hot at
+       1 uA on the schematic, 4.06 and 4.47 ns with 1 fF on every inner net and
+       4 fF on fire, pulse and pulse_b. The amplifier's lag is two thirds of it.
+     - serious
+     - No fix within the power and drift rows; four recorded attempts in the
+       design notes. The layout keeps amp's wiring short.
+     - spiking bench at five corners; the dead-time row stays on the pending
+       list.
+   * - D2
+     - The switch's charge injection leaves the node 12 to 22 mV below vreset,
+       and at 10 nA it takes 80 to 210 ns to integrate back into a band about
+       the pre-spike vreset.
+     - minor
+     - None needed: the dead time ends within 10 mV of the level from which the
+       node integrates again, as R11 defines it, and the step is a fixed part
+       of the charge that the trim absorbs.
+     - ``tests/test_measure.py`` case of settling after the switch opens;
+       spiking bench figure ``reset_step_mv``.
+   * - D3
+     - The charge drifted -4.3% from 0 to 70 C at 1.2 V (tt 58.48 to 55.95 fC
+       at 100 nA). The replica sat where amp equals the node, not at the sense
+       threshold, and the 0.83 ns pulse left the node 18 mV above vreset at ss
+       70 C.
+     - serious
+     - The array's reference servoes a copy of the whole amplifier to its
+       static trip, and the minimum width is about 1 ns. Own runs: at most
+       0.9% at tt, 1.5% at ss and 0.6% at ff (code 8, 200 nA).
+     - drift bench at tt, ss_cold and ff_hot (figure ``fit_drift_pct`` until
+       the model exists); design notes, reset reference.
+   * - D4
+     - Over 100 samples the trip's sigma was 20.7 mV and the trip current
+       spread from 1.57 to 3.41 uA, 21 samples outside 20% of 2.5 uA. Most of
+       it is the 0.25/0.13 um starving device, and the single-copy replica
+       added its own.
+     - serious
+     - The reference averages sixteen copies, which halves the charge's sigma
+       (eight samples: 4.3% against 7.1%). The starving device stays short: a
+       0.5/0.52 um device gives 2.8% but lengthens the lag by 0.7 ns at tt.
+       The remaining spread is what the trim removes.
+     - ``handshakes`` bench (ten samples, charge printed beside the count);
+       the spread bench over 30 samples (stretch row).
+   * - D5
+     - At ff, 6 of 59 samples stayed below 58.2 fC at code 15; the ff corner
+       sat 8 to 10% low and the spread was 10.5%.
+     - serious
+     - The exact reference removes the ff offset (the replica's error was
+       -22 mV at ff 70 C) and the averaged copy halves the spread.
+     - trim bench at ff_hot over ten samples (``fit_charge_fc`` until the
+       model exists).
+   * - D6
+     - The off reset switch's leakage is exponential in vreset: 120 pA at
+       vreset 0.14 V and 224 pA at 0.12 V with the node at 0.44 V, ff 70 C,
+       within 1 to 2 sigma of the replica's mismatch.
+     - minor
+     - The trip is 0.46 V at ff 70 C (vreset 0.164 V) and the reference's
+       mismatch is a quarter of one copy's.
+     - leakage bench at ff_hot.
+   * - D7
+     - At ss_cold with 1 uA during a 1 us ramp the node reaches 1.97 V while
+       vdd is 0.745 V, above 1.5 V for 90 ns.
+     - minor
+     - None in the pixel. The bench's sensor is an ideal current source with no
+       compliance, while a real sensor's bias limits the node. An array-side
+       power-on reset that holds the pulse would remove the case; it is not
+       built.
+     - Not covered by a run; listed here.
+   * - D8
+     - With a 100 ns supply ramp at ss_cold the unsettled one-shot bias gave a
+       17 ns pulse, ack cleared the latch, and the pulse set it again: two
+       requests for one spike.
+     - minor
+     - None. Only a pulse longer than the arbiter's 10 ns round trip does this,
+       and the specified ramp is 1 us, where the startup bench sees one request
+       a spike at five corners.
+     - startup bench (1 us ramp); the 100 ns ramp is not run.
+   * - E1
+     - The single servo loop's 100 pF started empty after the supply ramp and
+       slewed at 12 mV/us: vreset took 45 us to settle at tt, the pixel did not
+       fire for 24 us at 100 nA and gave 388 fC spikes at 1 uA.
+     - serious
+     - Two loops, each around one stage's copy, with 10 pF and 60 to 80 uS;
+       vreset settles about 0.2 us after the ramp.
+     - startup bench at five corners (ramp from 0 V, 100 nA and 1 uA).
+   * - E2
+     - The loop around the whole amplifier crossed unity at 30 to 42 MHz with
+       -7.7 degrees of phase margin at ss_cold, and oscillated at 29.5 MHz.
+     - serious
+     - As E1: each loop sees one stage's gain of about 10. A 20 uA step into
+       either loop's node settles without ringing, and vreset wobbles by under
+       0.1 mV between spikes.
+     - design notes, reset reference; the spiking and events benches at five
+       corners run on it.
+   * - E3
+     - Benches with the single-loop servo stopped with "timestep too small" as
+       the node reached the trip.
+     - serious
+     - As E1. The operating point of the open loops converges with a nodeset
+       near the trip in the decks' idle state.
+     - every pixel bench at five corners in the sign-off run.
+   * - E4
+     - m=16 scales the kit's threshold and mobility mismatch but not its width
+       and length offsets, so the copies keep one copy's W and L mismatch.
+     - minor
+     - The comment says so; the charge's sigma with the copies is 4.3% over
+       eight samples.
+     - ``handshakes`` bench (charge over ten samples); spread bench.

@@ -54,11 +54,21 @@ def cut(data, stop):
 
 
 def settled(data, vdd, margin=5e-9):
-    """The record up to margin after the last pulse's end, so that it never ends inside a spike."""
-    falls = measure.crossings(data["time"], data[PULSE], vdd / 2, "fall")
-    if not falls.size:
-        raise BenchError("the reset pulse never ends")
-    return cut(data, falls[-1] + margin)
+    """The record up to margin after the last pulse's end, so that it never ends inside a spike.
+
+    A pulse that ends less than margin before the record does is dropped with its spike.
+    """
+    time = data["time"]
+    falls = measure.crossings(time, data[PULSE], vdd / 2, "fall")
+    rises = measure.crossings(time, data[PULSE], vdd / 2, "rise")
+    complete = falls[falls + margin <= time[-1]]
+    if not complete.size:
+        raise BenchError("no reset pulse ends early enough in the record")
+    later = rises[rises > complete[-1]]
+    stop = complete[-1] + margin
+    if later.size and later[0] <= stop:
+        raise BenchError("a pulse starts within the margin after the last complete one")
+    return cut(data, stop)
 
 
 # SPIKING
@@ -76,7 +86,7 @@ def spiking():
     report("vreset_v", float(np.median(runs[10e-9][VRESET])))
 
     period = {}
-    dead = []
+    dead = {}
     overshoot = {}
     margin = []
     for current, data in runs.items():
@@ -90,16 +100,18 @@ def spiking():
         margin.append(measure.fire_to_pulse_end(t, data[FIRE], pulse, vdd).min())
 
         if current in (10e-9, 1e-6):
-            # Each run's own quiescent vreset; the line moves only during resets.
-            reset_level = float(np.median(data[VRESET]))
-            times = measure.dead_times(t, node, pulse, trip, reset_level, vdd)
+            times = measure.dead_times(t, node, pulse, trip, vdd)
             report(f"dead_time_{label}_ns", times.max() * 1e9)
-            dead.append(times.max())
+            dead[current] = times.max()
             report("amplifier_edges_per_spike", measure.edges_per_spike(t, data[FIRE], pulse, vdd))
 
-    report("dead_time_ns", max(dead) * 1e9)
+    lost = measure.lost_time(period[1e-6], period[10e-9], 1e-6, 10e-9)
+    report("dead_time_ns", max(dead.values()) * 1e9)
     report("rate_ratio", measure.rate_ratio(period[1e-6], period[10e-9], 1e-6, 10e-9))
-    report("lost_time_ns", measure.lost_time(period[1e-6], period[10e-9], 1e-6, 10e-9) * 1e9)
+    report("lost_time_ns", lost * 1e9)
+
+    # The sensor current is lost for the whole dead time, so the two must agree.
+    report("dead_less_lost_ns", (dead[1e-6] - lost) * 1e9)
     report("fire_to_pulse_end_ns", min(margin) * 1e9)
 
     slow = settled(runs[10e-9], vdd)
@@ -107,24 +119,70 @@ def spiking():
     report("reset_step_mv", steps[np.argmax(np.abs(steps))] * 1e3)
 
 
+# HILLOCK
+
+STAGE_SWING = 0.3  # node swing below the trip, as the reset sets it
+
+
+def hillock():
+    vdd = supply()
+    sweep = record("hillock_dc.txt", [])
+    columns = list(sweep)
+    if len(columns) != 4:
+        raise BenchError(f"hillock_dc.txt holds {len(columns)} columns, four are needed")
+    node, fire, starve, stage = (sweep[name] for name in columns)
+    trip = measure.trip_voltage(node, fire, vdd)
+    report("trip_v", trip)
+
+    # Device currents are read only on the schematic, so each must be a real number.
+    current = float(np.interp(trip, node, np.abs(stage)))
+    report("stage_current_ua", current * 1e6)
+    report("starve_current_ua", float(np.interp(trip, node, np.abs(starve))) * 1e6)
+    report("idle_current_na", float(np.interp(trip - STAGE_SWING, node, np.abs(stage))) * 1e9)
+
+    ramp = record("hillock_ramp.txt", ["v(node)", "v(fire)"])
+    crossing = measure.crossings(ramp["time"], ramp["v(node)"], trip, "rise")
+    fired = measure.crossings(ramp["time"], ramp["v(fire)"], vdd / 2, "rise")
+    if crossing.size != 1 or fired.size != 1:
+        raise BenchError(f"the ramp crosses the trip {crossing.size} times and fire rises {fired.size} times")
+    report("ramp_lag_ns", (fired[0] - crossing[0]) * 1e9)
+
+
 # EVENTS
+
+def handshakes_per_reset(data, vdd):
+    """Worst count of handshakes between two resets, every interval complete."""
+    rises = pulse_rises(data, vdd)
+    whole = cut(data, rises[-1])
+    counts = measure.handshake_counts(whole["time"], whole[PULSE], whole[REQ], whole[ACK], vdd)
+    return measure.worst_from_one(counts), rises
+
 
 def events():
     vdd = supply()
     for current, label in ((10e-9, "10n"), (100e-9, "100n"), (1e-6, "1u")):
         data = record(f"events_{label}.txt", [PULSE, REQ, ACK, SUPPLY])
-        rises = pulse_rises(data, vdd)
-
-        # Every interval between two resets is complete once the record stops at the last one.
-        whole = cut(data, rises[-1])
-        counts = measure.handshake_counts(whole["time"], whole[PULSE], whole[REQ], whole[ACK], vdd)
-        report("events_per_spike", measure.worst_from_one(counts))
+        worst, rises = handshakes_per_reset(data, vdd)
+        report("events_per_spike", worst)
 
         if current == 100e-9:
             period = measure.mean_period(rises, skip=0)
             report("charge_fc", measure.charge_per_spike(current, period) * 1e15)
             power = measure.average_power(data["time"], -data[SUPPLY], vdd, rises[0], rises[-1])
             report("power_uw", power * 1e6)
+
+
+# HANDSHAKES UNDER MISMATCH
+
+def handshakes():
+    vdd = supply()
+    for current, label in ((100e-9, "100n"), (1e-6, "1u")):
+        worst, rises = handshakes_per_reset(record(f"handshakes_{label}.txt", [PULSE, REQ, ACK]), vdd)
+        report("events_per_spike", worst)
+
+        # The sample's own charge shows that its mismatch acts.
+        if current == 100e-9:
+            report("charge_fc", measure.charge_per_spike(current, measure.mean_period(rises, skip=0)) * 1e15)
 
 
 # STARTUP
@@ -139,7 +197,8 @@ def startup():
                 first = measure.first_event_after_reset(
                     data["time"], data[PULSE], data[REQ], data[ACK], vdd, RAMP_END)
                 if first is None:
-                    raise BenchError(f"{name}: no completed event follows a node reset")
+                    end = data["time"][-1] * 1e6
+                    raise BenchError(f"{name}: no completed event follows a node reset up to {end:.4g} us")
                 report("first_event_us", first * 1e6)
 
 
@@ -176,8 +235,10 @@ def spread():
 
 
 BENCHES = {
+    "hillock": hillock,
     "spiking": spiking,
     "events": events,
+    "handshakes": handshakes,
     "startup": startup,
     "leakage": leakage,
     "spread": spread,

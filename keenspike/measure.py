@@ -196,43 +196,51 @@ def trip_voltage(node_sweep, fire_sweep, vdd):
 
 # RESET
 
-def dead_times(t, node, pulse, v_trip, v_reset, vdd, band=10e-3):
-    """Per complete spike, node rising through v_trip to its last entry into
-    |node - v_reset| <= band before the pulse ends.
+def dead_times(t, node, pulse, v_trip, vdd, band=10e-3, fit_start=1e-9, fit_stop=3e-9):
+    """Per complete spike, node rising through v_trip until the reset switch is
+    off (pulse falling through vdd/2) and the node stays within band of the level
+    from which it integrates again.
 
-    The pulse ends where its fall passes 0.9 vdd: the step that the reset
-    switch leaves as it turns off comes after that, and reset_steps reports
-    it. The node must be inside the band at that point.
+    That level is a straight line fitted to the node from fit_start to fit_stop
+    after the pulse's fall and extended back over the spike, so a node that
+    integrates at once is settled when the switch opens. The node must follow
+    the line within band/2 inside the fit window, and the window must end before
+    the record does.
     """
     vdd = _scalar(vdd, "vdd", positive=True)
     v_trip = _scalar(v_trip, "v_trip")
-    v_reset = _scalar(v_reset, "v_reset")
     band = _scalar(band, "band", positive=True)
-    if v_trip <= v_reset + band:
-        raise ValueError("v_trip must lie above the band about v_reset")
+    fit_start = _scalar(fit_start, "fit_start", positive=True)
+    fit_stop = _scalar(fit_stop, "fit_stop", positive=True)
+    if fit_stop <= fit_start:
+        raise ValueError("fit_stop must lie after fit_start")
     t, node, pulse = _signals(t, node=node, pulse=pulse)
-    high_falls = crossings(t, pulse, 0.9 * vdd, "fall")
-
-    # band boundary crossings
-    edges = np.concatenate([
-        crossings(t, node, v_reset + band, "both"),
-        crossings(t, node, v_reset - band, "both"),
-    ])
+    rises = crossings(t, pulse, vdd / 2, "rise")
 
     result = []
     for trip, rise, fall in _spikes(t, node, pulse, v_trip, vdd):
-        ends = high_falls[(high_falls > rise) & (high_falls <= fall)]
-        if not ends.size:
-            raise ValueError(f"pulse rising at {rise:.6g} s never reaches 0.9 vdd")
-        end = ends[-1]
-        at_end = np.interp(end, t, node)
-        if abs(at_end - v_reset) > band:
-            raise ValueError(
-                f"node is {at_end:.4g} V as the pulse ends at {end:.6g} s, outside the band")
-        entries = edges[(edges > trip) & (edges <= end)]
-        if not entries.size:
-            raise ValueError(f"node only touches the band before the pulse ends at {end:.6g} s")
-        result.append(entries.max() - trip)
+        stop = fall + fit_stop
+        later = rises[rises > fall]
+        if stop > t[-1] or (later.size and stop >= later[0]):
+            raise ValueError(f"no room to fit the node's level after the pulse ending at {fall:.6g} s")
+        window = (t >= fall + fit_start) & (t <= stop)
+        if np.count_nonzero(window) < 3:
+            raise ValueError(f"fewer than three samples to fit after the pulse ending at {fall:.6g} s")
+        slope, offset = np.polyfit(t[window], node[window], 1)
+        if np.max(np.abs(node[window] - (slope * t[window] + offset))) > band / 2:
+            raise ValueError(f"node still settling {fit_start:.3g} s after the pulse ending at {fall:.6g} s")
+
+        span = np.flatnonzero((t >= trip) & (t <= stop))
+        deviation = node[span] - (slope * t[span] + offset)
+        outside = np.flatnonzero(np.abs(deviation) > band)
+        if not outside.size:
+            raise ValueError(f"node never leaves the band about its level after the pulse at {fall:.6g} s")
+        last = outside[-1]
+        before, after = span[last], span[last + 1]
+        edge = np.sign(deviation[last]) * band
+        fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
+        settled = t[before] + fraction * (t[after] - t[before])
+        result.append(max(fall, settled) - trip)
     return np.array(result)
 
 

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -44,20 +45,38 @@ def header(temperature):
     return copy
 
 
+def pixel_netlist(root):
+    """The netlist lines for the pixel and its idle state.
+
+    An extracted pixel comes flat, with a block's net xblock.net renamed
+    xblock_net. A schematic pixel comes with its blocks, or not at all when only
+    the blocks are listed, and then circuits/ gives the top level.
+    """
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    state = (root / "benches" / "initial_state.spice").read_text()
+    pixel = re.search(r"^\.subckt\s+pixel\b(.*?)^\.ends", netlist.read_text(), re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if pixel is None:
+        return [f".include {netlist}", f".include {root}/circuits/pixel.spice"], state
+    if re.search(r"^xoneshot\s", pixel.group(1), re.IGNORECASE | re.MULTILINE):
+        return [f".include {netlist}"], state
+    flat = re.sub(r"v\(xpixel\.(x\w+)\.(\w+)\)", r"v(xpixel.\1_\2)", state)
+    return [f".include {netlist}"], flat
+
+
 def deck(title, body, control, current=REFERENCE_CURRENT, static_code=True, temperature=None):
     root = Path.cwd()
+    netlist, state = pixel_netlist(root)
     lines = [
         title,
         f".include {header(temperature)}",
-        f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {root}/circuits/pixel.spice",
+        *netlist,
         f".include {root}/benches/array_models.spice",
         f".param iin={current:g} code=8 supply_start={{vdd}} supply_ramp=1n",
         f".include {root}/benches/pixel_bench.spice",
         f".include {root}/benches/trim_code.spice" if static_code else "",
         body,
         ".ic v(node)=0.3",
-        f".include {root}/benches/initial_state.spice",
+        state,
         ".option method=gear reltol=1e-4",
         ".control",
         "set wr_singlescale",
@@ -168,6 +187,8 @@ aoutputs [done_d enable_d trim3_d trim2_d trim1_d trim0_d] [done enable trim3_dr
 * REFERENCE CURRENT
 * The controller's enable switches the 200 nA reference into the node in place of the sensor.
 breference 0 node i={current:g}*v(enable)/{{vdd}}
+
+.save v(done) v(trim0) v(trim1) v(trim2) v(trim3)
 """
 
 
@@ -182,8 +203,14 @@ def cosim():
 
     # The controller drives the trim lines, and its reference replaces the sensor current.
     body = COSIM_BODY.format(vvp=vvp, current=REFERENCE_CURRENT)
-    text = deck("cosim: trim controller against the transistor pixel", body,
-                "tran 1n 110u\nwrdata cosim.txt v(done) v(trim0) v(trim1) v(trim2) v(trim3)",
+
+    # The run stops once done is high. The trim lines switch on the same clock edge
+    # through the same bridges, so at the last sample they are as far past vdd/2 as done.
+    # Keep the 1 ns step cap and the analog clock: with a larger cap, or with the clock
+    # inside the co-simulation, runs stopped with "timestep too small" during the search.
+    control = [f"stop when v(done) > {0.9 * vdd:g}", "tran 1n 110u",
+               "wrdata cosim.txt v(done) v(trim0) v(trim1) v(trim2) v(trim3)"]
+    text = deck("cosim: trim controller against the transistor pixel", body, "\n".join(control),
                 current=0, static_code=False)
     simulate("cosim", text)
 

@@ -150,42 +150,59 @@ def test_trip_voltage():
 
 # RESET
 
-def test_dead_times_last_entry():
-    t, node, pulse = train(spike(0, 0.71, undershoot=True), spike(40, 0.73))
-    expected = np.array([1.75, 3.0 + 0.5 * 0.32 / 0.33]) * NS
-    assert measure.dead_times(t, node, pulse, V_TRIP, V_RESET, VDD) == pytest.approx(expected, rel=1e-6)
+def test_dead_times_to_switch_off():
+    t, node, pulse = train(spike(0, 0.71), spike(40, 0.73))
+    expected = np.array([1.0 + 1.55, 3.0 + 1.55]) * NS
+    assert measure.dead_times(t, node, pulse, V_TRIP, VDD) == pytest.approx(expected, rel=1e-6)
 
-    t, node, pulse = train(spike(0, 0.73), spike(40, 0.71, undershoot=True))
-    assert measure.dead_times(t, node, pulse, V_TRIP, V_RESET, VDD) == pytest.approx(expected[::-1], rel=1e-6)
+    t, node, pulse = train(spike(0, 0.73), spike(40, 0.71))
+    assert measure.dead_times(t, node, pulse, V_TRIP, VDD) == pytest.approx(expected[::-1], rel=1e-6)
 
 
 def test_dead_times_from_last_trip_crossing():
     node = [(0, V_RESET), (30.5, 0.705), (31.5, 0.695), (32, 0.71), (32.5, V_RESET)]
     pulse = [(31.9, 0.0), (32, VDD), (33.5, VDD), (33.6, 0.0)]
     t, node, pulse = train((node, pulse))
-    expected = (32 + 0.5 * 0.30 / 0.31) - (31.5 + 0.5 / 3)
-    assert measure.dead_times(t, node, pulse, V_TRIP, V_RESET, VDD) == pytest.approx([expected * NS], rel=1e-6)
+    expected = 33.55 - (31.5 + 0.5 / 3)
+    assert measure.dead_times(t, node, pulse, V_TRIP, VDD) == pytest.approx([expected * NS], rel=1e-6)
 
 
-def test_dead_times_end_before_the_turn_off_step():
+def test_dead_times_settling_after_switch_off():
     node_points, pulse_points = spike(0, 0.71)
     top = node_points[1][0]
-    node_points += [(top + 1.52, V_RESET), (top + 1.6, V_RESET - 0.03)]
+    node_points += [(top + 1.6, V_RESET - 0.03), (top + 2.0, V_RESET - 0.005)]
     t, node, pulse = train((node_points, pulse_points))
-    assert measure.dead_times(t, node, pulse, V_TRIP, V_RESET, VDD) == pytest.approx(
-        [(1.0 + 0.5 * 0.30 / 0.31) * NS], rel=1e-6)
+    settled = top + 1.6 + 0.4 * 0.6
+    assert measure.dead_times(t, node, pulse, V_TRIP, VDD) == pytest.approx([(settled - 30) * NS], rel=1e-6)
+
+
+def test_dead_times_node_integrating_at_once():
+    node_points, pulse_points = spike(0, 0.71)
+    top = node_points[1][0]
+    node_points += [(top + 1.55, V_RESET), (top + 11.55, V_RESET + 0.1)]
+    t, node, pulse = train((node_points, pulse_points))
+    assert measure.dead_times(t, node, pulse, V_TRIP, VDD) == pytest.approx([2.55 * NS], rel=1e-6)
 
 
 def test_dead_times_failures():
     t, node, pulse = train(spike(0, 0.71), extra_pulse=90)
     with pytest.raises(ValueError, match="no rising crossing"):
-        measure.dead_times(t, node, pulse, V_TRIP, V_RESET, VDD)
+        measure.dead_times(t, node, pulse, V_TRIP, VDD)
 
     node_points, pulse_points = spike(0, 0.71)
-    node_points[-1] = (node_points[-1][0], 0.45)
+    top = node_points[1][0]
+    node_points += [(top + 1.6, V_RESET - 0.08), (top + 3.5, V_RESET)]
     t, node, pulse = train((node_points, pulse_points))
-    with pytest.raises(ValueError, match="outside the band"):
-        measure.dead_times(t, node, pulse, V_TRIP, V_RESET, VDD)
+    with pytest.raises(ValueError, match="still settling"):
+        measure.dead_times(t, node, pulse, V_TRIP, VDD)
+
+    t, node, pulse = train(spike(0, 0.71))
+    short = t <= (31.0 + 1.55 + 2.0) * NS
+    with pytest.raises(ValueError, match="no room"):
+        measure.dead_times(t[short], node[short], pulse[short], V_TRIP, VDD)
+
+    with pytest.raises(ValueError):
+        measure.dead_times(t, node[:-1], pulse, V_TRIP, VDD)
 
 
 def test_overshoots():

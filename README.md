@@ -9,12 +9,18 @@ keenspike is the pixel front end of a direct-electron detector for 4D-STEM, in I
  current  |   hillock    |------->|  oneshot   |-------->| handshake |--> req
  -------->| starved stage|        | C-element, |         |  latch    |<-- ack
     |     | + sense stage|<-------| width and  |         +-----------+
-    |     +--Cfb---------+ pulse_b| refractory |
-  node -------+                   +-----+------+
+    |     +--Cfb---------+ pulse, | refractory |
+  node -------+            pulse_b+-----+------+
     |                                   | pulse
     +--- integrator: main MIM, reset NMOS to vreset
     +--- trim_bank: 1/2/4/8 MIM units, switches to vreset, trim[3:0]
 ```
+
+The first stage is an input NMOS against a PMOS current source that copies the array's mirror, so it carries 2.5 uA at its trip at every corner. A cascoded sense stage and two inverters drive the 6 fF feedback capacitor. The pulse resets the node, pulls the first stage's output up and resets the sense node, so the feedback capacitor's down kick lands while the switch is on; the pulse lasts at least its starved minimum width and never ends while fire is high.
+
+![Layout of the pixel, 76 x 18 um](doc/pixel_layout.png)
+
+The layout (drawn by `layout/pixel.py` with the kit's PCells) has the transistors in two rows with the amplifier as a compact core in the middle, the trim bank's 15 units and a dummy as a 4x4 common centroid over the trim switches and integrator, and the other MIM capacitors over the rest. The node runs on its own track between grounded tracks.
 
 ## Results
 
@@ -47,28 +53,30 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ```
 make test          # unit tests of the measurements and the trim search, and the co-simulation build
+make layout        # build/layout/pixel.gds from layout/pixel.py and circuits/
+make layout-plot   # doc/pixel_layout.png
 make               # the whole sign-off on every configuration in signoff/
 make sim BENCH=spiking CORNER=tt   # one bench at one corner while designing
 ```
 
-`.ci/run` installs the Python packages it needs, runs `make test`, then `signoff run` on each configuration, and prints `signoff/pending`.
+`.ci/run` installs the Python packages it needs, builds the co-simulation and the layout, runs `make test`, then `signoff run` on each configuration, and prints `signoff/pending`. `signoff/keenspike.toml` holds every row of the specification and simulates the extracted pixel; `signoff/pixel_layout.toml` (kind analog) holds the pixel's DRC, LVS, area and the amplifier's wiring.
 
-Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulation library (d_cosim, ivlng), Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make, and Python 3.11 with numpy and pytest.
+Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulation library (d_cosim, ivlng), Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and Netgen (used by `signoff` for extraction and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make, and Python 3.11 with numpy and pytest.
 
 ## Pixel ports
 
 | Port | Direction | Description |
 |---|---|---|
 | node | analog | sensor electrode and integrating node |
-| vreset | bias | reset level: the array's replica of the first stage less 0.30 V |
-| vbias_amp | bias | PMOS gate from the array's 5 uA mirror (0.5/0.13 um diode), starves the first stage |
+| vreset | bias | reset level: the amplifier's static trip, found on the array's replica, less 0.30 V |
+| vbias_amp | bias | PMOS gate from the array's 5 uA mirror (0.5/0.13 um diode), sets the first stage's 2.5 uA |
 | vbias_oneshot | bias | NMOS gate from the array's 3 uA mirror (0.5/2 um diode), starves the one-shot delays |
 | trim0 to trim3 | input | trim code, static, trim3 is the MSB |
 | req | output | request, active high, four-phase |
 | ack | input | acknowledge, active high |
 | vdd, vss | supply | 1.2 V (1.14 to 1.26 V) |
 
-vreset must track the trip voltage of a replica of the first stage (input PMOS 0.15/0.13 um, starving PMOS 0.5/0.13 um from the vbias_amp mirror, input NMOS 0.15/0.7 um, input tied to output) less a temperature-stable 0.30 V, with a source impedance that lets the node settle within the pulse (the benches use 200 ohm and 1 pF).
+vreset must track the amplifier's static trip (the node voltage at which fire crosses half the supply) less a temperature-stable 0.30 V, with a source impedance that lets the node settle within the pulse (the benches use 200 ohm and 1 pF). The benches' array model finds the trip with two servo loops on sixteen-fold copies of the amplifier's devices: one holds a copy of the sense stage at half the supply, the other holds a copy of the first stage's output at the level that loop finds. A copy of the first stage with its input tied to its output misses the trip by up to 22 mV at ff 70 C and drifts 8 mV over temperature.
 
 ## Layout of the project
 
@@ -78,6 +86,7 @@ vreset must track the trip voltage of a replica of the first stage (input PMOS 0
 | benches/ | ngspice decks, the array-side bench models and the pixel's bench setting |
 | keenspike/ | Python measurements, trim search and the command benches |
 | rtl/ | the trim controller and its d_cosim wrapper |
+| layout/ | the klayout.db script that draws the pixel, its plot and a wiring report |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
 | tests/ | unit tests, test cases and planted faults |
