@@ -24,26 +24,28 @@ The layout (drawn by `layout/pixel.py` with the kit's PCells) has the transistor
 
 ## Results
 
-All figures are from the schematic (estimated wiring, no layout yet) and come from the whole run of `signoff run signoff/keenspike.toml` that `.ci/run` made on a clean clone of the commit that last changed this table. Where a row is judged at several corners the worst is given, with its corner; the per-corner figures of every run are written to `build/signoff/keenspike/spec/table.md` and `values.csv`.
+All figures below are from the extracted layout (capacitance only) and come from the whole `.ci/run` made on a clean clone of commit 9f2cfdd, which differs from this one only in the planted fault's patch and in documents. Where a row is judged at several corners the worst is given, with its corner; the per-corner figures of every run are written to `build/signoff/keenspike/spec/table.md` and `values.csv`. That run ended SIGNOFF OPEN for the specification's rows and SIGNOFF PASS for `signoff/pixel_layout.toml` (zero DRC errors, LVS match, 1416 um2), while its fault check failed on the old form of the trim fault, which is mended here.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| Charge per event at 100 nA, code 8 (fires_typical) | 54 to 66 fC | 61.3 fC | tt | met |
+| Charge per event at 100 nA, code 8 (fires_typical) | 54 to 66 fC | 63.0 fC | tt | met |
 | Handshakes per node reset at 10 nA, 100 nA and 1 uA | exactly 1 | 1 | every corner | met |
+| Handshakes per node reset, ten mismatch samples | exactly 1 | 1 | tt | met |
 | Amplifier edges per spike at 10 nA and 1 uA | exactly 2 | 2 | every corner | met |
-| First event after the supply ramp, node and latch from either rail | at most 1 us | 0.59 us | tt | met |
-| 1. Dead time | at most 3 ns | 5.82 ns (2.77 ns at tt) | ss_cold | open, missed at ss_cold and ss_hot |
-| 2. Rate at 1 uA over 100 times the rate at 10 nA | 0.92 to 1.08 | 0.9198 (0.947 at tt) | ss_cold | open, missed at ss_cold |
-| 3. Trimmed charge per spike | 58.2 to 61.8 fC | 58.7 to 61.2 fC at a stand-in code | tt, ss_cold, ff_hot, 10 samples | open, the model does not exist yet |
-| 3. Controller's code less the model's | -1 to 1 | 0 against a stand-in code | tt | open, the model does not exist yet |
-| 4. Drift of the trimmed charge, 0 to 70 C | at most 3% | 1.33% at a stand-in code | ff_hot | open, the model does not exist yet |
-| 5. Node leakage with no input | at most 100 pA | 46.1 pA | ff_hot | met |
-| 6. Supply power at 100 nA | at most 2 uW | 1.86 uW | tt | met |
+| First-stage current at the trip (2.2 uA design) | 1.76 to 2.64 uA | 1.78 to 2.37 uA | ss_cold to ff_cold | met |
+| First event after the supply ramp, node and latch from either rail | at most 1 us | under 0.65 us | every corner | met |
+| 1. Dead time | at most 3 ns | 7.45 ns (4.73 ns at tt) | ss_cold | open, missed at every corner |
+| 2. Rate at 1 uA over 100 times the rate at 10 nA | 0.92 to 1.08 | 0.9224 | ss_hot | met |
+| 3. Trimmed charge per spike | 58.2 to 61.8 fC | stand-in only | tt, ss_cold, ff_hot, 10 samples | open, the model does not exist yet |
+| 3. Controller's code less the model's | -1 to 1 | stand-in only | tt | open, the model does not exist yet |
+| 4. Drift of the trimmed charge, 0 to 70 C | at most 3% | stand-in only | tt, ss_cold, ff_hot | open, the model does not exist yet |
+| 5. Node leakage with no input | at most 100 pA | 83.9 pA | ff_hot | met |
+| 6. Supply power at 100 nA | at most 2 uW | 1.89 uW | tt | met |
 | 7. Model rate against the transistors | within 3% | not built | | open |
-| (a) Dead time, stretch | at most 2 ns | 5.82 ns | ss_cold | missed |
-| (b) Charge spread before trim, stretch | sigma/mean at most 3% | 5.2% over 30 samples | tt | missed |
+| (a) Dead time, stretch | at most 2 ns | 7.45 ns | ss_cold | missed |
+| (b) Charge spread before trim, stretch | sigma/mean at most 3% | 9.3% over 30 samples | tt | missed |
 
-The stand-in code comes from a straight line through the sample's own charge at codes 4 and 12 at 200 nA, searched with the same nearest-code rule as the controller; those figures are printed as `fit_*` and judge no row. The controller's own bench and reset test, its OpenROAD flow and the layout are not built yet.
+The stand-in code comes from a straight line through the sample's own charge at codes 4 and 12 at 200 nA, searched with the same nearest-code rule as the controller; those figures are printed as `fit_*` and judge no row. The controller's own bench and reset test and its OpenROAD flow are not built yet. The dead time is set by the first stage's lag, which the power row holds to 2.2 uA, and by the one-shot's drawn wiring (design notes).
 
 ## Sign-off
 
