@@ -6,7 +6,7 @@
 * against the array's current. The starving device has its source on vdd like the
 * array's diode, and the stage carries that current at its trip at every corner.
 xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.22u l=0.13u as=0.075p ad=0.075p ps=1.12u pd=1.12u ; 2.2 uA from the array's 0.5/0.13 diode at 5 uA; short for a low output resistance
-xmnin amp node vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; strong inversion holds the trip at 0.46 V at ff 70 C, so the off reset switch leaks under 70 pA
+xmnin amp node vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; strong inversion holds the trip near 0.45 V at ff 70 C, where the off reset switch leaks 84 pA
 xmpullup amp pulse_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; returns amp to vdd early in the pulse
 
 * SECOND STAGE

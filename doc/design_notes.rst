@@ -24,8 +24,9 @@ The lag is set by the first stage's gain-bandwidth at the trip. The input NMOS
 must run in strong inversion: its trip sets vreset (0.30 V below it), and below
 about 0.16 V of vreset the off reset switch leaks more than row 5 allows at ff
 70 C. A 0.2/1 um input held the trip at 0.44 V there against the exact reference
-(vreset 0.141 V, 107 pA through the switch alone in an own run), and the built
-0.15/1 um input holds it at 0.46 V (vreset 0.164 V, 66 pA on the leakage bench).
+(vreset 0.141 V, 107 pA through the switch alone in an own run), and a
+0.15/1 um input holds it at 0.445 V at 2.2 uA (vreset 0.145 V); with a 2 um reset
+switch the leakage bench reads 83.9 pA at ff_hot.
 A wider input with more gm per current dropped the trip to 0.415 V and leaked
 133 pA. The power row binds the current. The stage draws its trip current over
 the last 30 to 80 mV of every ramp, so the first stage dominates the 100 nA

@@ -129,11 +129,12 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
        ss_cold.
      - serious
      - The input PMOS, always on over the node's swing, was removed. The
-       stage is the 0.2/1 um input NMOS against a 0.25/0.13 um PMOS source on
-       vdd, half the array's diode (2.5 uA). The replica copies the stage.
-     - ``hillock_block`` bench, row ``first_stage_current`` (2.0 to 2.5 to
-       3.0 uA) at five corners; crossed corners in the design notes (2.13 to
-       2.66 uA).
+       stage is a 0.15/1 um input NMOS against a 0.22/0.13 um PMOS source on
+       vdd, a scaled copy of the array's diode (2.2 uA). The reference copies
+       the stage.
+     - ``hillock_block`` bench, row ``first_stage_current`` (1.76 to 2.64 uA)
+       at five corners, 1.78 to 2.37 uA in the CI run; crossed corners in the
+       design notes.
    * - R11
      - The dead time ended at the node's entry into the 10 mV band while the
        switch was still on: 2.77 ns printed at tt against 3.43 ns lost.
@@ -208,8 +209,9 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
        vreset 0.14 V and 224 pA at 0.12 V with the node at 0.44 V, ff 70 C,
        within 1 to 2 sigma of the replica's mismatch.
      - minor
-     - The trip is 0.46 V at ff 70 C (vreset 0.164 V) and the reference's
-       mismatch is a quarter of one copy's.
+     - A 2 um reset switch in place of 2.5 um, and a reference whose threshold
+       mismatch is a quarter of one copy's. The leakage bench reads 83.9 pA
+       at ff_hot, with the trip at 0.445 V.
      - leakage bench at ff_hot.
    * - D7
      - At ss_cold with 1 uA during a 1 us ramp the node reaches 1.97 V while

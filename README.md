@@ -16,7 +16,7 @@ keenspike is the pixel front end of a direct-electron detector for 4D-STEM, in I
     +--- trim_bank: 1/2/4/8 MIM units, switches to vreset, trim[3:0]
 ```
 
-The first stage is an input NMOS against a PMOS current source that copies the array's mirror, so it carries 2.5 uA at its trip at every corner. A cascoded sense stage and two inverters drive the 6 fF feedback capacitor. The pulse resets the node, pulls the first stage's output up and resets the sense node, so the feedback capacitor's down kick lands while the switch is on; the pulse lasts at least its starved minimum width and never ends while fire is high.
+The first stage is an input NMOS against a PMOS current source that copies the array's mirror, so it carries 2.2 uA at its trip at every corner. A cascoded sense stage and two inverters drive the 6 fF feedback capacitor. The pulse resets the node, pulls the first stage's output up and resets the sense node, so the feedback capacitor's down kick lands while the switch is on; the pulse lasts at least its starved minimum width and never ends while fire is high.
 
 ![Layout of the pixel, 76 x 18 um](doc/pixel_layout.png)
 
@@ -71,7 +71,7 @@ Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulati
 |---|---|---|
 | node | analog | sensor electrode and integrating node |
 | vreset | bias | reset level: the amplifier's static trip, found on the array's replica, less 0.30 V |
-| vbias_amp | bias | PMOS gate from the array's 5 uA mirror (0.5/0.13 um diode), sets the first stage's 2.5 uA |
+| vbias_amp | bias | PMOS gate from the array's 5 uA mirror (0.5/0.13 um diode), sets the first stage's 2.2 uA |
 | vbias_oneshot | bias | NMOS gate from the array's 3 uA mirror (0.5/2 um diode), starves the one-shot delays |
 | trim0 to trim3 | input | trim code, static, trim3 is the MSB |
 | req | output | request, active high, four-phase |
