@@ -21,9 +21,10 @@ xmppulse pulse pulse_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 xmnpulse pulse pulse_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.1 ns edges into 20 fF
 
 * WIDTH DELAY
-* No MIM capacitor loads the ramps: the detectors' gate capacitance and trip track the slower
-* logic over the corners, and hold the width within 12%. width_pending is high from the pulse's
-* start until the width runs out, and low while idle.
+* No MIM capacitor loads the ramps. On the drawn pixel the width ramp's 4 fF of wiring
+* outweighs the detector's gate, so the width is set by that wiring and the starving
+* current. width_pending is high from the pulse's start until the width runs out, and
+* low while idle.
 xmpwidth width_ramp pulse vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; recharges the ramp within 0.2 ns
 xmnwidth width_ramp pulse width_tail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch only, the starved device limits
 xmnwidthstarve width_tail vbias_oneshot vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 12 uA from the 3 uA diode: the drawn ramp carries 4 fF of wiring, and the reset still settles to a millivolt
