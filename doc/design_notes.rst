@@ -330,3 +330,24 @@ req rose in at most 0.23 ns with one request a pulse, the rate ratio was 0.926
 to 0.955 and the amplifier gave two edges a spike. The dead time missed 3 ns at
 every crossing (3.46 to 6.78 ns), as at the locked corners. These runs are not
 part of CI.
+
+Planted trim fault on the drawn pixel
+-------------------------------------
+
+The planted trim fault first moved the eight-unit switch's gate from trim3 to
+trim2. Once the pixel is drawn from the netlists, trim3 then reached no device,
+the layout script found no track on which to label the port and refused the
+build, and the sign-off counted the fault as not caught. The fault now swaps the
+gates of the one-unit and eight-unit switches, a slip that keeps every port
+wired: the layout is drawn with it, LVS matches, and the charge at code 8 falls
+to 47.1 fC at tt against the row's 54 fC.
+
+Trim bench run time
+-------------------
+
+In the CI run of the drawn pixel one trim sample at ff_hot spent 22 minutes in a
+fit: its operating point failed gmin and source stepping and ngspice fell back
+to a transient operating point, once for each code. The nodeset of the reset
+reference's loops (0.55 and 0.5 V) lies furthest from that corner's levels
+(about 0.45 and 0.6 V). The specification's pass took 35 minutes on 8 cores
+against the 30 minutes that CI aims at. This is not mended yet.
