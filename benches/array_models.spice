@@ -19,6 +19,12 @@ csense amp_reference vss 10p
 xstagecopy replica stage_output mirror_amp vbench vss replica_stage
 gtrip replica vss amp_reference stage_output 60u
 ctrip replica vss 10p
+
+* A 100 Mohm hold across each integrator gives the open loops a DC path, so the
+* operating point converges by gmin stepping at every corner without a nodeset.
+* The loops keep a DC gain above 6000, which moves the trip by a few microvolts.
+rhold_sense amp_reference half 100meg
+rhold_trip replica half 100meg
 ereference reference vss replica vss 1
 vswing reference reset_source 0.3
 rline_reset reset_source vreset 200

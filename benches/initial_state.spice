@@ -5,6 +5,3 @@
 .ic v(xpixel.xoneshot.refractory_ramp)=0 v(xpixel.xoneshot.ready)={vdd}
 .ic v(xpixel.xhandshake.state)=0 v(xpixel.xhandshake.state_b)={vdd}
 .ic v(xpixel.xhillock.amp)={vdd} v(xpixel.xhillock.sense)=0 v(xpixel.xhillock.firebar)={vdd} v(xpixel.xhillock.cascode)={vdd}
-
-* The reference's servo loops are open in DC; a guess near the trip lets the operating point converge.
-.nodeset v(xarray.replica)=0.55 v(xarray.amp_reference)=0.5

@@ -103,8 +103,8 @@ within 0.3 mV of the single-loop values. The copies are sixteen-fold (m=16),
 which in the kit's models draws a quarter of one copy's threshold and mobility
 mismatch, but not of the width and length offsets. A single copy added its own
 mismatch to every sample (11% sigma of the charge over eight samples), against
-4.3% with the sixteen-fold copy. The DC operating point of the open loops needs
-a nodeset near the trip, which the decks' idle state gives.
+4.3% with the sixteen-fold copy. A 100 Mohm hold across each loop's integrator
+gives the operating point a DC path (see the trim bench's run time below).
 
 Dead time and the lost time
 ---------------------------
@@ -349,5 +349,16 @@ In the CI run of the drawn pixel one trim sample at ff_hot spent 22 minutes in a
 fit: its operating point failed gmin and source stepping and ngspice fell back
 to a transient operating point, once for each code. The nodeset of the reset
 reference's loops (0.55 and 0.5 V) lies furthest from that corner's levels
-(about 0.45 and 0.6 V). The specification's pass took 35 minutes on 8 cores
-against the 30 minutes that CI aims at. This is not mended yet.
+(about 0.47 and 0.63 V). The specification's pass took 35 minutes on 8 cores
+against the 30 minutes that CI aims at.
+
+The fault was the nodeset. The same sample's deck, cut to the operating point and
+0.4 ns of transient, fell back to the transient operating point for code 12 at
+ff 1.2 V 27 C and at ff_cold, and without any nodeset it fell back at tt and
+ss_hot and timed out at ss_cold. With a 100 Mohm hold across each integrator of
+the reference's loops and no nodeset, gmin stepping converged in all 22 cases
+(the five corners, ff at 0, 27 and 70 C on 1.2 V with mismatch samples, ss and
+tt at 27 C with mismatch, codes 4 and 12). The loops keep a DC gain of 6000 and
+more, so the trip moves by microvolts. Two trim samples at ff_hot then took 37 s
+in all (`signoff sim ... trim --corner ff_hot --samples 2`), and the spiking
+bench at tt gave the same figures as the CI run.
