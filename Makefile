@@ -1,5 +1,3 @@
-# keenspike build, tests and sign-off
-
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,20 +11,20 @@ LAYOUT_DIR := build/layout
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all signoff test cosim sim layout layout-plot clean
+.PHONY: all signoff test cosim model flow yield sim layout layout-plot clean
 
 all: signoff
 
 # SIGN-OFF
-signoff: cosim layout
+signoff: cosim model layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # One bench at one corner while designing: make sim BENCH=spiking CORNER=tt
-sim: cosim layout
+sim: cosim model layout
 	$(SIGNOFF) sim signoff/keenspike.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
-test: cosim
+test: cosim model
 	$(PYTHON) -m pytest -q tests
 
 # CO-SIMULATION
@@ -35,6 +33,26 @@ cosim: $(foreach target,$(COSIM_TARGETS),$(COSIM_DIR)/trim_controller_$(target).
 $(COSIM_DIR)/trim_controller_%.vvp: $(COSIM_SOURCES)
 	mkdir -p $(COSIM_DIR)
 	iverilog -g2012 -Wall -s trim_controller_cosim -P trim_controller_cosim.TARGET=$* -o $@ $(COSIM_SOURCES)
+
+# PIXEL MODEL
+MODEL_DIR := build/model
+
+model: $(MODEL_DIR)/pixel.osdi
+
+$(MODEL_DIR)/pixel.osdi: model/pixel.va
+	mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@
+
+# OPENROAD FLOW
+FLOW_DIR := build/flow
+
+flow:
+	flow/run.sh $(FLOW_DIR)
+
+# TRIM YIELD
+# The controller against the pixel model, over draws from the trim bench's mismatch samples.
+yield: cosim model layout
+	$(PYTHON) -m keenspike.trim_yield
 
 # LAYOUT
 layout: $(LAYOUT_DIR)/pixel.gds

@@ -41,7 +41,7 @@ def test_only_last_two_counts_compared():
 @pytest.mark.parametrize("low", [6, 9])
 @pytest.mark.parametrize("fraction, expected_step, counts", [
     (0.1, 0, (1028, 988)),
-    (0.5, 0, (1044, 1003)),  # floor favours the lower code at half a step
+    (0.5, 0, (1044, 1003)),  # floored counts favour the lower code; a pixel whose phase runs on can count one more
     (0.9, 1, (1062, 1019)),
 ])
 def test_between_codes(low, fraction, expected_step, counts):

@@ -1,0 +1,5 @@
+current_design trim_controller
+create_clock -name clk -period 20.0000 [get_ports {clk}]
+set_timing_derate -early -cell_delay 0.9500
+set_timing_derate -late -cell_delay 1.0500
+set_timing_derate -late -net_delay 1.0500
