@@ -11,7 +11,7 @@ LAYOUT_DIR := build/layout
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all signoff test cosim model flow yield sim layout layout-plot clean
+.PHONY: all signoff test cosim model flow yield datasheet sim layout layout-plot clean
 
 all: signoff
 
@@ -53,6 +53,11 @@ flow:
 # The controller against the pixel model, over draws from the trim bench's mismatch samples.
 yield: cosim model layout
 	$(PYTHON) -m keenspike.trim_yield
+
+# DATASHEET
+# From the last whole sign-off (make signoff) and the yield records.
+datasheet: model
+	$(PYTHON) -m keenspike.datasheet
 
 # LAYOUT
 layout: $(LAYOUT_DIR)/pixel.gds

@@ -362,3 +362,51 @@ tt at 27 C with mismatch, codes 4 and 12). The loops keep a DC gain of 6000 and
 more, so the trip moves by microvolts. Two trim samples at ff_hot then took 37 s
 in all (`signoff sim ... trim --corner ff_hot --samples 2`), and the spiking
 bench at tt gave the same figures as the CI run.
+
+Charge per code of the drawn pixel
+----------------------------------
+
+The first fit of the pixel model took each trim group's charge as its code less
+code 0 (codes 0, 1, 2, 4 and 8). On the extracted pixel the codes it found then
+gave 57.4 fC at ff_hot and 58.9 fC at tt on the transistors (drift bench,
+`signoff sim ... drift`), under or close to the 58.2 fC floor. The charge per
+code is concave. A run of all sixteen codes at 200 nA on the extracted pixel at
+tt gave steps of 2.73 fC from code 0 to 1, falling to 1.45 fC from code 14 to 15,
+and groups taken from code 0 then overstate code 6 by 1.49 fC and code 15 by
+5.59 fC. The schematic shows the same (3.9 fC at code 15), so the drawn wiring
+does not cause it. We have not isolated the cause.
+
+The model now takes bits 0 to 2 as each group's step up from code 8 (codes 9, 10
+and 12), and bit 3 as the step from code 7 to code 8, so it holds codes 7 and 8
+exactly. On the sixteen-code run its error is at most 0.45 fC over codes 3 to 13,
+where the trim lands, and 1.74 fC at code 0. A least-squares fit over all
+sixteen codes would give 0.64 fC over codes 3 to 13, for three times the runs.
+With the new fit the drift bench's codes gave 60.97 fC at tt, 60.34 fC at
+ss_cold and 59.18 fC at ff_hot on the transistors.
+
+The fitted mean step (model.lsb_pct) fell from 3.9% to 3.3% of the charge at
+code 8 at tt, and to 3.06% at ff_hot, against the 3% floor of the project's
+trim_step row, because the middle steps are the small ones.
+
+Pixel trip under mismatch
+-------------------------
+
+The model's leakage run first held the node at 0.05, 0.15 and 0.25 V above
+vreset. In the trim bench's mismatch samples at ss and 27 C, six of ten pixels
+fired at the top level, 50 mV under the replica's trip, and four at tt stopped
+with "timestep too small" after firing there. The pixel's own trip then lies
+more than 50 mV under the replica's in many samples, which agrees with the 9.3%
+sigma of the untrimmed charge (about 28 mV on the 0.3 V swing). The levels are
+now 0.05, 0.125 and 0.2 V. The trim absorbs the spread; the stretch row on it
+stays missed, and its source is not yet found.
+
+Co-simulation clock
+-------------------
+
+After the reset reference's DC hold replaced its nodeset, the co-simulation
+against the transistor pixel stopped at 84 us with "timestep too small", with
+the 50 MHz clock from an analog pulse source through an input bridge. With the
+clock from an XSPICE digital oscillator (d_osc) the same deck finished in 382 s
+against about 800 s, because no analog time points fall on the clock's edges.
+The trim yield runs use the same clock, which brought one draw from 146 s to
+6 s.

@@ -7,7 +7,7 @@ import numpy as np
 
 from keenspike import measure, search, waveform
 from keenspike.bench import BenchError, dispatch, environment, report
-from keenspike.transistors import (CHECK_CODE, GROUP_CODES, HIGH_CURRENT, REFERENCE_CURRENT, fit_runs,
+from keenspike.transistors import (CHECK_CODE, FIT_CODES, HIGH_CURRENT, REFERENCE_CURRENT, fit_runs,
                                    folder, model_osdi)
 
 BITS = 4
@@ -63,10 +63,13 @@ def fit(charges, leakage):
     """Model parameters from the transistor runs.
 
     charges holds the charge per spike (input current over rate) at
-    (code, current) for the codes of GROUP_CODES at the reference current and
-    for CHECK_CODE at the high current. With I the input less the leakage,
-    I / rate = Q + I T, so the two currents at one code give T, and each
-    group's code less code 0 gives that group's charge.
+    (code, current) for the codes of FIT_CODES at the reference current and for
+    CHECK_CODE at the high current. With I the input less the leakage,
+    I / rate = Q + I T, so the two currents at code 8 give T. Bits 0 to 2 are
+    each group's step up from code 8, and bit 3 the step from code 7 to code 8,
+    so that the model holds codes 7 and 8 exactly. The charge per code is
+    concave (its step falls from about 2.7 fC at code 0 to 1.5 fC at code 15),
+    so groups taken from code 0 overstate the middle codes, where the trim lands.
     """
     def intrinsic(code, current):
         if (code, current) not in charges:
@@ -79,8 +82,10 @@ def fit(charges, leakage):
     t_dead = ((intrinsic(CHECK_CODE, HIGH_CURRENT) - intrinsic(CHECK_CODE, REFERENCE_CURRENT))
               / (HIGH_CURRENT - REFERENCE_CURRENT))
     reference = REFERENCE_CURRENT - leakage
-    q = {code: intrinsic(code, REFERENCE_CURRENT) - reference * t_dead for code in GROUP_CODES}
-    return Parameters(q[0], tuple(q[1 << bit] - q[0] for bit in range(BITS)), t_dead, leakage)
+    q = {code: intrinsic(code, REFERENCE_CURRENT) - reference * t_dead for code in FIT_CODES}
+    low = tuple(q[8 + (1 << bit)] - q[8] for bit in range(BITS - 1))
+    q0 = q[7] - sum(low)
+    return Parameters(q0, (*low, q[8] - q0), t_dead, leakage)
 
 
 # MODEL RUNS
@@ -157,6 +162,8 @@ def rate():
     measured, leakage = fit_runs("model_fit", vdd, extra=[(CHECK_CODE, RATE_CURRENT)])
     parameters = fit(measured, leakage)
     report_parameters(parameters)
+    for (code, current), charge in sorted(measured.items()):
+        report(f"charge_code{code}_{current * 1e9:g}na_fc", charge * 1e15)
 
     transistors = RATE_CURRENT / measured[CHECK_CODE, RATE_CURRENT]
     model = model_rate("model_rate", parameters, vdd, RATE_CURRENT, CHECK_CODE)

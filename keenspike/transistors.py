@@ -9,16 +9,18 @@ from keenspike.bench import PULSE, BenchError, environment
 
 REFERENCE_CURRENT = 200e-9
 HIGH_CURRENT = 1e-6
-GROUP_CODES = (0, 1, 2, 4, 8)  # base charge, then one trim group each
 CHECK_CODE = 8
+# The two middle codes, and bits 0 to 2 added to code 8, where the trim lands.
+FIT_CODES = (7, 8, 9, 10, 12)
 OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 HOLD = "i(vhold)"
 
 # Run lengths and steps per current: the first spike, then at least four periods.
 RUNS = {REFERENCE_CURRENT: (0.2e-9, 1.5e-6), HIGH_CURRENT: (0.2e-9, 0.6e-6), 100e-9: (0.2e-9, 2.6e-6)}
 
-# Node held at three levels above vreset, the midpoints of thirds of its 0.3 V swing.
-LEAKAGE_LEVELS = (0.05, 0.15, 0.25)
+# Node held at three levels above vreset over the lower two thirds of its 0.3 V swing.
+# A hold 50 mV under the replica's trip made six of ten mismatch samples fire at ss 27 C.
+LEAKAGE_LEVELS = (0.05, 0.125, 0.2)
 LEAKAGE_STEP = 1e-6
 LEAKAGE_AVERAGE = 0.2e-6
 
@@ -183,11 +185,11 @@ def leakage_from(output, vdd):
 def fit_runs(name, vdd, temperature=None, extra=()):
     """The transistor runs that fix the model: one ngspice run, one mismatch sample.
 
-    Each trim group's code and code 0 at the reference current, code 8 at 1 uA
-    for the dead time, the node held with no input for the leakage, then any
+    The codes of FIT_CODES at the reference current, code 8 at 1 uA for the
+    dead time, the node held with no input for the leakage, then any
     extra (code, current) runs. Returns (charges, leakage).
     """
-    runs = [(code, REFERENCE_CURRENT) for code in GROUP_CODES] + [(CHECK_CODE, HIGH_CURRENT)] + list(extra)
+    runs = [(code, REFERENCE_CURRENT) for code in FIT_CODES] + [(CHECK_CODE, HIGH_CURRENT)] + list(extra)
     control = []
     for code, current in runs:
         control += run_lines(f"{name}_{code}_{current:g}.txt", code, current)

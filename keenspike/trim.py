@@ -52,11 +52,15 @@ COSIM_BODY = """
 * The reset starts high so that the controller sees a falling edge: its
 * asynchronous reset, the toggle flip-flop's too, acts only on an edge. The input
 * bridges have one threshold, because an unknown level between two thresholds is
-* a second rising edge to the controller's flip-flops.
-vclock clock 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n 20n)
+* a second rising edge to the controller's flip-flops. The 50 MHz clock is a
+* digital oscillator: with an analog clock source the run took twice as long and
+* stopped with "timestep too small" at 84 us.
+vcontrol control 0 1
+aclock control clock_d oscillator
+.model oscillator d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=180 rise_delay=10p fall_delay=10p)
 vreset_n reset_n 0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0 95n 0 95.1n {{vdd}})
 vstart start 0 pwl(0 0 135n 0 135.1n {{vdd}} 155n {{vdd}} 155.1n 0)
-ainputs [clock reset_n start req] [clock_d reset_n_d start_d req_d] controller_in
+ainputs [reset_n start req] [reset_n_d start_d req_d] controller_in
 .model controller_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)
 acontroller [req_d start_d reset_n_d clock_d] [done_d enable_d trim3_d trim2_d trim1_d trim0_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]
@@ -84,8 +88,7 @@ def cosim():
 
     # The run stops once done is high. The trim lines switch on the same clock edge
     # through the same bridges, so at the last sample they are as far past vdd/2 as done.
-    # Keep the 1 ns step cap and the analog clock: with a larger cap, or with the clock
-    # inside the co-simulation, runs stopped with "timestep too small" during the search.
+    # Keep the 1 ns step cap: with a larger cap runs stopped with "timestep too small".
     control = [f"stop when v(done) > {0.9 * vdd:g}", "tran 1n 110u",
                "wrdata cosim.txt v(done) v(trim0) v(trim1) v(trim2) v(trim3)"]
     text = deck("cosim: trim controller against the transistor pixel", body, "\n".join(control),

@@ -1,14 +1,14 @@
 import pytest
 
 from keenspike import model
-from keenspike.transistors import CHECK_CODE, GROUP_CODES, HIGH_CURRENT, REFERENCE_CURRENT
+from keenspike.transistors import CHECK_CODE, FIT_CODES, HIGH_CURRENT, REFERENCE_CURRENT
 
 PIXEL = model.Parameters(40.6e-15, (2.4e-15, 4.8e-15, 9.6e-15, 19.2e-15), 5e-9, 80e-12)
 
 
 def measured(parameters, extra=()):
     """Charge per spike (input over rate) as the transistor runs would give it."""
-    runs = [(code, REFERENCE_CURRENT) for code in GROUP_CODES] + [(CHECK_CODE, HIGH_CURRENT), *extra]
+    runs = [(code, REFERENCE_CURRENT) for code in FIT_CODES] + [(CHECK_CODE, HIGH_CURRENT), *extra]
     return {(code, current): current / parameters.rate(current, code) for code, current in runs}
 
 
@@ -57,7 +57,7 @@ def test_binary_weights_and_a_missing_unit():
 
 def test_fit_refuses_a_missing_run_or_a_leakage_above_the_input():
     runs = measured(PIXEL)
-    del runs[4, REFERENCE_CURRENT]
+    del runs[10, REFERENCE_CURRENT]
     with pytest.raises(ValueError):
         model.fit(runs, 0.0)
     with pytest.raises(ValueError):
@@ -78,3 +78,18 @@ def test_card_names_every_parameter():
     for name in ("q0=", "dq0=", "dq1=", "dq2=", "dq3=", "t_dead=", "i_leak=", "vdd=1.2"):
         assert name in card
     assert "keenspike_pixel" in card
+
+
+def test_concave_charge_is_held_at_the_middle_codes():
+    def charge(code):
+        return (44e-15 + 2.8e-15 * code - 0.06e-15 * code ** 2) + 200e-9 * 4e-9
+
+    runs = {(code, REFERENCE_CURRENT): charge(code) for code in FIT_CODES}
+    runs[CHECK_CODE, HIGH_CURRENT] = charge(CHECK_CODE) - 200e-9 * 4e-9 + 1e-6 * 4e-9
+    fitted = model.fit(runs, 0.0)
+    assert fitted.t_dead == pytest.approx(4e-9, rel=1e-6)
+    for code in (7, 8):
+        assert fitted.charge(code) + 200e-9 * 4e-9 == pytest.approx(charge(code), rel=1e-9)
+    # the bits' steps are those above code 8, so code 12 is exact and code 4 is off by 0.96 fC
+    assert fitted.charge(12) + 200e-9 * 4e-9 == pytest.approx(charge(12), rel=1e-9)
+    assert fitted.charge(4) + 200e-9 * 4e-9 - charge(4) == pytest.approx(0.96e-15, rel=1e-6)
