@@ -15,8 +15,9 @@ FIT_CODES = (7, 8, 9, 10, 12)
 OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 HOLD = "i(vhold)"
 
-# Run lengths and steps per current: the first spike, then at least four periods.
-RUNS = {REFERENCE_CURRENT: (0.2e-9, 1.5e-6), HIGH_CURRENT: (0.2e-9, 0.6e-6), 100e-9: (0.2e-9, 2.6e-6)}
+# Run lengths and steps per current: the first spike, then at least three periods at
+# the largest charge that a mismatch sample gives (95 fC at 200 nA).
+RUNS = {REFERENCE_CURRENT: (0.2e-9, 2.2e-6), HIGH_CURRENT: (0.2e-9, 0.6e-6), 100e-9: (0.2e-9, 3.0e-6)}
 
 # Node held at three levels above vreset over the lower two thirds of its 0.3 V swing.
 # A hold 50 mV under the replica's trip made six of ten mismatch samples fire at ss 27 C.

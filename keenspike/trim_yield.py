@@ -56,13 +56,14 @@ wrdata yield.txt v(done) v(trim0) v(trim1) v(trim2) v(trim3)
 
 # TRANSISTOR MISMATCH RUNS
 
-def transistor_samples(out, jobs):
+def transistor_samples(out, jobs, run=True):
     """Fitted model parameters of each mismatch sample of the trim bench, per corner."""
-    command = ["signoff", "sim", "signoff/keenspike.toml", "trim", "--corner", ",".join(CORNERS),
-               "--out", str(out), "-j", str(jobs)]
-    result = subprocess.run(command, stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)} failed (exit {result.returncode})")
+    if run:
+        command = ["signoff", "sim", "signoff/keenspike.toml", "trim", "--corner", ",".join(CORNERS),
+                   "--out", str(out), "-j", str(jobs)]
+        result = subprocess.run(command, stdin=subprocess.DEVNULL)
+        if result.returncode != 0:
+            raise RuntimeError(f"{' '.join(command)} failed (exit {result.returncode})")
     samples = {}
     for corner in CORNERS:
         logs = sorted((out / "spec" / "trim").glob(f"{corner}_*sample_*/command.log"))
@@ -83,13 +84,18 @@ def read_figures(path):
 # MODEL DRAWS
 
 def draws(samples, count, seed):
-    """Parameter sets drawn about the samples' mean with each figure's own sigma."""
+    """Parameter sets drawn from a normal law with the samples' mean and covariance.
+
+    The covariance keeps the groups' charges scaling with the base charge, as
+    they do from sample to sample; independent draws would pair a large base
+    with small groups.
+    """
     table = np.array([[sample[name] for name in FIGURES] for sample in samples])
-    mean, sigma = table.mean(axis=0), table.std(axis=0, ddof=1)
+    mean, covariance = table.mean(axis=0), np.cov(table, rowvar=False)
     generator = np.random.default_rng(seed)
     result = []
     while len(result) < count:
-        values = dict(zip(FIGURES, (mean + sigma * generator.standard_normal(len(FIGURES))) * 1.0))
+        values = dict(zip(FIGURES, generator.multivariate_normal(mean, covariance, method="eigh")))
         try:
             result.append(model.Parameters(
                 values["q0_fc"] * SCALES["q0_fc"],
@@ -173,6 +179,8 @@ def main(argv):
     parser.add_argument("--out", type=Path, default=Path("build/yield"))
     parser.add_argument("--records", type=Path, default=Path("doc/trim_yield.csv"))
     parser.add_argument("--plot", type=Path, default=Path("doc/trim_yield.png"))
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the trim samples already under OUT/transistors instead of running them")
     arguments = parser.parse_args(argv)
     if arguments.draws < 1:
         parser.error("--draws must be at least 1")
@@ -180,7 +188,7 @@ def main(argv):
     vvp = Path(f"build/cosim/trim_controller_{CONTROLLER_TARGET}.vvp").resolve()
     if not vvp.is_file():
         raise RuntimeError(f"{vvp} is missing; run make cosim first")
-    samples = transistor_samples(arguments.out / "transistors", arguments.jobs)
+    samples = transistor_samples(arguments.out / "transistors", arguments.jobs, run=not arguments.reuse)
 
     jobs = []
     for corner in CORNERS:
