@@ -62,12 +62,16 @@ datasheet: model
 # LAYOUT
 layout: $(LAYOUT_DIR)/pixel.gds
 
+# The kit's PCell library writes its preprocessed code under a fixed name in
+# TMPDIR, so each build gets a TMPDIR of its own: two layouts built at once read
+# each other's half-written file.
 $(LAYOUT_DIR)/pixel.gds: layout/pixel.py $(wildcard circuits/*.spice)
-	mkdir -p $(LAYOUT_DIR)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/pixel.py -rd output=$@
+	mkdir -p $(LAYOUT_DIR)/tmp
+	TMPDIR=$(abspath $(LAYOUT_DIR))/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/pixel.py -rd output=$@
 
 layout-plot: $(LAYOUT_DIR)/pixel.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py -rd source=$< -rd output=doc/pixel_layout.png
+	mkdir -p $(LAYOUT_DIR)/tmp
+	TMPDIR=$(abspath $(LAYOUT_DIR))/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py -rd source=$< -rd output=doc/pixel_layout.png
 
 clean:
 	rm -rf build

@@ -385,8 +385,9 @@ With the new fit the drift bench's codes gave 60.97 fC at tt, 60.34 fC at
 ss_cold and 59.18 fC at ff_hot on the transistors.
 
 The fitted mean step (model.lsb_pct) fell from 3.9% to 3.3% of the charge at
-code 8 at tt, and to 3.06% at ff_hot, against the 3% floor of the project's
-trim_step row, because the middle steps are the small ones.
+code 8 at tt, and to 3.01% at ff_hot in the whole sign-off run of commit
+8a0678e, against the 3% floor of the project's trim_step row, because the
+middle steps are the small ones. The row is met with no margin at ff_hot.
 
 Pixel trip under mismatch
 -------------------------
@@ -410,3 +411,24 @@ clock from an XSPICE digital oscillator (d_osc) the same deck finished in 382 s
 against about 800 s, because no analog time points fall on the clock's edges.
 The trim yield runs use the same clock, which brought one draw from 146 s to
 6 s.
+
+Controller flow
+---------------
+
+The flow's own Verilog reader stopped at the controller's function that
+returns a conditional expression; the flow reads the RTL through slang
+(SYNTH_HDL_FRONTEND = slang) and the RTL is unchanged. With a clock-tree
+buffer distance of 100 um all sixteen leaf buffers hung on the root buffer,
+over the kit's fanout limit of 8; at 40 um the tree has a level more and no
+fanout violation. req clocks the event toggle directly, so the constraints make
+it a clock of its own at the pixel's fastest event rate (60 ns) and bound its
+crossing into the synchroniser to a quarter of the controller's period.
+
+Controller testbench
+--------------------
+
+Icarus 13 returns 1 from $isunknown on a concatenation of known bits, so the
+reset test checks each output on its own. The bench's pixel places its spikes
+half a nanosecond off the clock edges, so every window count is exact; a
+request that meets a clock edge is not targeted here. The co-simulation
+against the transistor pixel runs with requests at no fixed phase to the clock.

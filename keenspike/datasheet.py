@@ -33,6 +33,7 @@ SOURCES = {
     "flow": "routed controller",
     "extracted_events": "extracted layout",
     "wiring": "extracted layout",
+    "pixel": "drawn layout",
 }
 
 PORTS = [
@@ -107,15 +108,15 @@ def within(row, value):
 
 
 def corner_of(where):
-    return where.split()[0]
+    return where.split()[0].rstrip(",")
 
 
 def cell_text(row, found):
     if not found:
         return ""
     numbers = [value for _, value in found]
-    if row.get("statistic") == "sigma/mean":
-        return f"{np.std(numbers, ddof=1) / np.mean(numbers):.4f}"
+    if row.get("statistic"):
+        return f"{numbers[0]:.4g} ({found[0][0].partition(', ')[2]})"
     text = f"{min(numbers):.4g}" if min(numbers) == max(numbers) else f"{min(numbers):.4g} to {max(numbers):.4g}"
     return text + (f" ({len(numbers)})" if len(numbers) > 1 else "")
 
@@ -138,13 +139,13 @@ def results_table(specification, measured, listed, configuration):
         bench = row["figure"].split(".")[0]
         by_corner = defaultdict(list)
         for where, value in found:
-            by_corner[corner_of(where)].append((where, value))
+            # A figure of the drawing itself, such as the area, holds at every corner.
+            corner = corner_of(where)
+            for one in (CORNERS if corner not in CORNERS else [corner]):
+                by_corner[one].append((where, value))
         key = f"{configuration}:spec:{row['name']}"
         if not found:
             status = "not run"
-        elif row.get("statistic") == "sigma/mean":
-            numbers = [value for _, value in found]
-            status = "met" if within(row, np.std(numbers, ddof=1) / np.mean(numbers)) else "missed"
         else:
             status = "met" if all(within(row, value) for _, value in found) else "missed"
         if key in listed:
@@ -338,8 +339,9 @@ Corners
 Results
 -------
 
-Each cell gives the figure at that corner, or its range and the number of runs
-where mismatch samples or temperatures were run. A row whose status says
+Each cell gives the figure at that corner, or its range and the number of
+values where a bench gives several (mismatch samples, temperatures or start-up
+cases). A row whose status says
 pending is on the sign-off's pending list with its reason (below).
 
 {results}
@@ -374,8 +376,8 @@ Trim yield
 
 The controller (RTL through d_cosim, a window of 1024 expected spikes) trims
 the model over draws whose charge per trim group, dead time and leakage follow
-the mean and sigma of the trim bench's ten extracted-layout mismatch samples at
-that corner (1.2 V and 27 C). The trimmed charge is the model's charge per
+the mean and covariance of the trim bench's ten extracted-layout mismatch
+samples at that corner (1.2 V and 27 C). The trimmed charge is the model's charge per
 spike at 200 nA at the controller's code.
 
 {trim_yield}

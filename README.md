@@ -24,28 +24,42 @@ The layout (drawn by `layout/pixel.py` with the kit's PCells) has the transistor
 
 ## Results
 
-All figures below are from the extracted layout (capacitance only) and come from the whole `.ci/run` made on a clean clone of commit 9f2cfdd, which differs from this one only in the planted fault's patch and in documents. Where a row is judged at several corners the worst is given, with its corner; the per-corner figures of every run are written to `build/signoff/keenspike/spec/table.md` and `values.csv`. That run ended SIGNOFF OPEN for the specification's rows and SIGNOFF PASS for `signoff/pixel_layout.toml` (zero DRC errors, LVS match, 1416 um2), while its fault check failed on the old form of the trim fault, which is mended here.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the whole sign-off run (`make signoff`) of commit 8a0678e, on the extracted layout (capacitance only) unless the row says otherwise. That run ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending) and its fault check failed on a shared temporary file of the kit's PCells when two faults built the layout at once, which the Makefile now avoids.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| Charge per event at 100 nA, code 8 (fires_typical) | 54 to 66 fC | 63.0 fC | tt | met |
-| Handshakes per node reset at 10 nA, 100 nA and 1 uA | exactly 1 | 1 | every corner | met |
-| Handshakes per node reset, ten mismatch samples | exactly 1 | 1 | tt | met |
-| Amplifier edges per spike at 10 nA and 1 uA | exactly 2 | 2 | every corner | met |
-| First-stage current at the trip (2.2 uA design) | 1.76 to 2.64 uA | 1.78 to 2.37 uA | ss_cold to ff_cold | met |
-| First event after the supply ramp, node and latch from either rail | at most 1 us | under 0.65 us | every corner | met |
-| 1. Dead time | at most 3 ns | 7.45 ns (4.73 ns at tt) | ss_cold | open, missed at every corner |
-| 2. Rate at 1 uA over 100 times the rate at 10 nA | 0.92 to 1.08 | 0.9224 | ss_hot | met |
-| 3. Trimmed charge per spike | 58.2 to 61.8 fC | stand-in only | tt, ss_cold, ff_hot, 10 samples | open, the model does not exist yet |
-| 3. Controller's code less the model's | -1 to 1 | stand-in only | tt | open, the model does not exist yet |
-| 4. Drift of the trimmed charge, 0 to 70 C | at most 3% | stand-in only | tt, ss_cold, ff_hot | open, the model does not exist yet |
-| 5. Node leakage with no input | at most 100 pA | 83.9 pA | ff_hot | met |
-| 6. Supply power at 100 nA | at most 2 uW | 1.89 uW | tt | met |
-| 7. Model rate against the transistors | within 3% | not built | | open |
-| (a) Dead time, stretch | at most 2 ns | 7.45 ns | ss_cold | missed |
-| (b) Charge spread before trim, stretch | sigma/mean at most 3% | 9.3% over 30 samples | tt | missed |
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| Charge per event at 100 nA, code 8 (fires_typical) | 54 to 66 fC | 63.0 fC | tt | extracted | met |
+| Handshakes per node reset at 10 nA, 100 nA and 1 uA | exactly 1 | 1 | every corner | extracted | met |
+| Handshakes per node reset, ten mismatch samples | exactly 1 | 1 | tt | extracted | met |
+| Amplifier edges per spike at 10 nA and 1 uA | exactly 2 | 2 | every corner | extracted | met |
+| First-stage current at the trip (2.2 uA design) | 1.76 to 2.64 uA | 1.78 to 2.37 uA | ss_cold to ff_cold | schematic | met |
+| First event after the supply ramp | at most 1 us | 0.58 us | ff_cold | extracted | met |
+| 1. Dead time | at most 3 ns | 7.45 ns (4.73 ns at tt) | ss_cold | extracted | open, missed at every corner |
+| 2. Rate at 1 uA over 100 times the rate at 10 nA | 0.92 to 1.08 | 0.9224 | ss_hot | extracted | met |
+| 3. Trimmed charge per spike, ten samples a corner | 58.2 to 61.8 fC | 58.91 to 61.13 fC | tt, ss_cold, ff_hot | extracted, code from the model | met |
+| 3. Controller's code less the model's | -1 to 1 | 0 | tt | extracted and RTL | met |
+| 4. Drift of the trimmed charge, 0 to 70 C | at most 3% | 0.40% | ff_hot | extracted, code from the model | met |
+| 5. Node leakage with no input | at most 100 pA | 83.9 pA | ff_hot | extracted | met |
+| 6. Supply power at 100 nA | at most 2 uW | 1.89 uW | tt | extracted | met |
+| 7. Model rate at 100 nA against the transistors | within 3% | -0.14% | ss_hot | model against extracted | met |
+| Mean trim step over the charge at code 8 | 3 to 5% | 3.01% | ff_hot | model fit | met |
+| Trim groups against their binary weights | at most 15% | 5.9% | ff_cold | model fit | met |
+| Controller's bench and reset test | no failure, 100 checks | 0 of 326 | | RTL | met |
+| Controller's flow at 50 MHz, slow and fast, 5% derate | no negative slack, no violation | setup 4.51 ns, hold 0.073 ns, 0 violations | | routed controller | met |
+| (a) Dead time, stretch | at most 2 ns | 7.45 ns | ss_cold | extracted | missed |
+| (b) Charge spread before trim, stretch | sigma/mean at most 3% | 9.3% over 30 samples | tt | extracted | missed |
 
-The stand-in code comes from a straight line through the sample's own charge at codes 4 and 12 at 200 nA, searched with the same nearest-code rule as the controller; those figures are printed as `fit_*` and judge no row. The controller's own bench and reset test and its OpenROAD flow are not built yet. The dead time is set by the first stage's lag, which the power row holds to 2.2 uA, and by the one-shot's drawn wiring (design notes).
+The sign-off's own table labels the pixel's rows "on the schematic": their decks also include the block schematics, which the flat extracted pixel does not use, and the spiking bench takes the trip from a schematic copy of the amplifier held by a source (capacitance-only extraction leaves its DC trip unchanged). The pixel in every one of those runs is the Magic extraction of `build/layout/pixel.gds`.
+
+### Pixel model
+
+`model/pixel.va` (OpenVAF, built by `make model`) integrates the spike phase at f = I / (Q(code) + I T), with I the input less the node leakage, clamped smoothly at zero, Q the charge of code 0 plus each set trim group's charge, and T the dead time. req rises once per whole cycle of phase. The model bench fits it at each corner from the extracted pixel: codes 7, 8, 9, 10 and 12 at 200 nA, code 8 at 1 uA for T, and the node held at three levels with no input for the leakage. It then agrees with the transistors at 100 nA within 0.15% at every corner. The charge per code of the pixel is concave, so each group is taken about code 8, where the trim lands (design notes).
+
+The trim, drift and co-simulation benches fit the model to each sample's own transistor runs, find the code with the controller's nearest-code search on the model (windows of 1024 expected spikes) and then measure the transistors at that code.
+
+### Trim yield
+
+`make yield` runs the trim bench's ten mismatch samples at tt, ss_cold and ff_hot, draws 100 model pixels a corner from their mean and covariance, and lets the controller (RTL through d_cosim) trim each one. In the run recorded in `doc/trim_yield.csv`, all 300 draws landed within 3% of 60 fC (58.50 to 61.23 fC); the controller's code equalled the Python search's in 298 of 300 draws.
 
 ## Sign-off
 
@@ -54,16 +68,20 @@ The project needs `signoff`, the sign-off command installed on the build machine
 ## Building and testing
 
 ```
-make test          # unit tests of the measurements and the trim search, and the co-simulation build
+make test          # unit tests, with the co-simulation and model builds
+make model         # build/model/pixel.osdi from model/pixel.va
 make layout        # build/layout/pixel.gds from layout/pixel.py and circuits/
 make layout-plot   # doc/pixel_layout.png
 make               # the whole sign-off on every configuration in signoff/
 make sim BENCH=spiking CORNER=tt   # one bench at one corner while designing
+make flow          # the controller through OpenROAD-flow-scripts into build/flow
+make yield         # trim yield on the model, doc/trim_yield.csv and .png
+make datasheet     # doc/datasheet.rst and its plots, from the last make and make yield
 ```
 
-`.ci/run` installs the Python packages it needs, builds the co-simulation and the layout, runs `make test`, then `signoff run` on each configuration, and prints `signoff/pending`. `signoff/keenspike.toml` holds every row of the specification and simulates the extracted pixel; `signoff/pixel_layout.toml` (kind analog) holds the pixel's DRC, LVS, area and the amplifier's wiring.
+`.ci/run` installs the Python packages it needs, builds the co-simulation, the model and the layout, runs `make test`, then `signoff run` on each configuration, and prints `signoff/pending`. The sign-off runs the controller's flow and testbench as command benches of its own. `signoff/keenspike.toml` holds every row of the specification and simulates the extracted pixel; `signoff/pixel_layout.toml` (kind analog) holds the pixel's DRC, LVS, area and the amplifier's wiring.
 
-Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulation library (d_cosim, ivlng), Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and Netgen (used by `signoff` for extraction and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make, and Python 3.11 with numpy and pytest.
+Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulation library (d_cosim, ivlng), OpenVAF, Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and Netgen (used by `signoff` for extraction and LVS), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (slang front end), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make, and Python 3.11 with numpy and pytest. `make yield` and `make datasheet` also need matplotlib.
 
 ## Pixel ports
 
@@ -86,9 +104,12 @@ vreset must track the amplifier's static trip (the node voltage at which fire cr
 |---|---|
 | circuits/ | the pixel, one block a file: integrator, hillock, oneshot, handshake, trim_bank, and the top in pixel.spice |
 | benches/ | ngspice decks, the array-side bench models and the pixel's bench setting |
-| keenspike/ | Python measurements, trim search and the command benches |
+| keenspike/ | Python measurements, trim search, model fit, the command benches, trim yield and datasheet generators |
+| model/ | the pixel's Verilog-A model |
 | rtl/ | the trim controller and its d_cosim wrapper |
+| tb/ | the controller's self-checking testbench and its behavioural pixel |
+| flow/ | the controller's OpenROAD flow configuration, constraints and run script |
 | layout/ | the klayout.db script that draws the pixel, its plot and a wiring report |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes, trim yield records and plots |
 | tests/ | unit tests, test cases and planted faults |
