@@ -17,7 +17,9 @@ all: signoff
 
 # SIGN-OFF
 signoff: cosim model layout
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	mkdir -p build/signoff
+	git describe --always --dirty > build/signoff/commit
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # One bench at one corner while designing: make sim BENCH=spiking CORNER=tt
 sim: cosim model layout

@@ -384,6 +384,15 @@ module search_harness
     #2.5 probe_req = 1'b0;
   endtask
 
+  task automatic toggle_with_clock_held();
+    #3 clock_running = 1'b0;
+    repeat (4) begin
+      #7 start = ~start;
+      pulse_probe();
+    end
+    clock_running = 1'b1;
+  endtask
+
   task automatic reset_test();
     clock_running = 1'b1;
     repeat (3) @(posedge clk);
@@ -404,19 +413,9 @@ module search_harness
     // clock held low, then high
     begin_phase();
     @(negedge clk);
-    #3 clock_running = 1'b0;
-    repeat (4) begin
-      #7 start = ~start;
-      pulse_probe();
-    end
-    clock_running = 1'b1;
+    toggle_with_clock_held();
     @(posedge clk);
-    #3 clock_running = 1'b0;
-    repeat (4) begin
-      #7 start = ~start;
-      pulse_probe();
-    end
-    clock_running = 1'b1;
+    toggle_with_clock_held();
     repeat (2) @(posedge clk);
     end_phase("reset with the clock held low and high");
 

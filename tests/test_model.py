@@ -88,19 +88,23 @@ def measured_rate(edges):
     return 1.0 / measure.mean_period(edges, skip=SETTLE_SPIKES)
 
 
+def steady_rate(osdi, folder, current, code, spikes, expected):
+    """Edges and rate of a run of the given number of spikes at a constant input."""
+    data = run(osdi, folder, [f"iinput 0 node {current:g}", f"npixel node {trims(code)} req 0 pixel"],
+               (spikes + 0.5) / expected)
+    edges = rises(data)
+    return edges, measured_rate(edges)
+
+
 # RATE
 
 @pytest.mark.parametrize("current", [10e-9, 200e-9, 1e-6])
 @pytest.mark.parametrize("code", [5, 10])
 def test_rate_follows_charge_and_dead_time(osdi, tmp_path, current, code):
     expected = rate(current, code)
-    spikes = 30
-    data = run(osdi, tmp_path, [f"iinput 0 node {current:g}", f"npixel node {trims(code)} req 0 pixel"],
-               (spikes + 0.5) / expected)
-
-    edges = rises(data)
-    assert edges.size == spikes
-    assert measured_rate(edges) == pytest.approx(expected, rel=RATE_TOLERANCE)
+    edges, measured = steady_rate(osdi, tmp_path, current, code, 30, expected)
+    assert edges.size == 30
+    assert measured == pytest.approx(expected, rel=RATE_TOLERANCE)
 
 
 def test_four_time_points_per_spike(osdi, tmp_path):
@@ -151,13 +155,9 @@ def test_no_edge_below_the_leakage(osdi, tmp_path, current):
     (60e-12, (60e-12 - I_LEAK) / charge(8)),
 ])
 def test_rate_at_and_just_above_the_leakage(osdi, tmp_path, current, expected):
-    spikes = 25
-    data = run(osdi, tmp_path, [f"iinput 0 node {current:g}", f"npixel node {trims(8)} req 0 pixel"],
-               (spikes + 0.5) / expected)
-
-    edges = rises(data)
-    assert edges.size == spikes
-    assert measured_rate(edges) == pytest.approx(expected, rel=RATE_TOLERANCE)
+    edges, measured = steady_rate(osdi, tmp_path, current, 8, 25, expected)
+    assert edges.size == 25
+    assert measured == pytest.approx(expected, rel=RATE_TOLERANCE)
 
 
 # CODE CHANGE
