@@ -1,9 +1,4 @@
 events: handshakes per reset at three currents, charge and power at 100 nA
-.include circuits/integrator.spice
-.include circuits/hillock.spice
-.include circuits/oneshot.spice
-.include circuits/handshake.spice
-.include circuits/trim_bank.spice
 .include circuits/pixel.spice
 .include benches/array_models.spice
 .param iin=10n code=8 supply_start={vdd} supply_ramp=1n

@@ -1,9 +1,4 @@
 handshakes: one handshake per reset at 100 nA and 1 uA, one mismatch sample a run
-.include circuits/integrator.spice
-.include circuits/hillock.spice
-.include circuits/oneshot.spice
-.include circuits/handshake.spice
-.include circuits/trim_bank.spice
 .include circuits/pixel.spice
 .include benches/array_models.spice
 .param iin=100n code=8 supply_start={vdd} supply_ramp=1n

@@ -1,9 +1,4 @@
 leakage: net node current with no input, node held at four levels over its swing
-.include circuits/integrator.spice
-.include circuits/hillock.spice
-.include circuits/oneshot.spice
-.include circuits/handshake.spice
-.include circuits/trim_bank.spice
 .include circuits/pixel.spice
 .include benches/array_models.spice
 .param iin=0 code=8 supply_start={vdd} supply_ramp=1n

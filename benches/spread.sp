@@ -1,9 +1,4 @@
 spread: charge per spike at 200 nA and code 8, one mismatch sample a run
-.include circuits/integrator.spice
-.include circuits/hillock.spice
-.include circuits/oneshot.spice
-.include circuits/handshake.spice
-.include circuits/trim_bank.spice
 .include circuits/pixel.spice
 .include benches/array_models.spice
 .param iin=200n code=8 supply_start={vdd} supply_ramp=1n

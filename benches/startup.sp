@@ -1,9 +1,4 @@
 startup: first event after a 1 us supply ramp, node and request latch from either rail
-.include circuits/integrator.spice
-.include circuits/hillock.spice
-.include circuits/oneshot.spice
-.include circuits/handshake.spice
-.include circuits/trim_bank.spice
 .include circuits/pixel.spice
 .include benches/array_models.spice
 .param iin=100n code=8 supply_start=0 supply_ramp=1u

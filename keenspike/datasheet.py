@@ -301,11 +301,10 @@ Every figure below comes from the whole sign-off run (``make signoff``) of
 commit {commit}, read from its ``spec/values.csv``, except the trim yield,
 which comes from ``make yield`` (the records in ``doc/trim_yield.csv``). Each
 row names its source: the extracted layout (capacitance only), the schematic,
-the model, the RTL or the routed controller. Rows on the extracted layout are
-labelled "schematic" in the sign-off's own table, because their decks also
-include the block schematics, which the flat extracted pixel does not use; the
-spiking bench's trip reference is a schematic copy of the amplifier held by a
-source, whose DC trip the capacitance-only extraction does not change.
+the model, the RTL or the routed controller. The sign-off's own table labels
+the spiking bench's rows "on the schematic", because that bench takes the trip
+from a schematic copy of the amplifier held by a source, whose DC trip the
+capacitance-only extraction does not change; the pixel in it is extracted.
 
 Ports
 -----

@@ -49,7 +49,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every 
 | (a) Dead time, stretch | at most 2 ns | 7.45 ns | ss_cold | extracted | missed |
 | (b) Charge spread before trim, stretch | sigma/mean at most 3% | 9.3% over 30 samples | tt | extracted | missed |
 
-The sign-off's own table labels the pixel's rows "on the schematic": their decks also include the block schematics, which the flat extracted pixel does not use, and the spiking bench takes the trip from a schematic copy of the amplifier held by a source (capacitance-only extraction leaves its DC trip unchanged). The pixel in every one of those runs is the Magic extraction of `build/layout/pixel.gds`.
+The sign-off's own table labels the spiking bench's rows (dead time, rate ratio, amplifier edges) "on the schematic": that bench takes the trip from a schematic copy of the amplifier held by a source, whose DC trip a capacitance-only extraction leaves unchanged, while the pixel in it is the Magic extraction of `build/layout/pixel.gds`. The other pixel decks include only the top level, so the sign-off reads them as the extracted pixel; in the run of 8a0678e they still included the block schematics (unused by the flat extracted pixel) and carried the label too. The first-stage current comes from the hillock block bench on the schematic.
 
 ### Pixel model
 
