@@ -24,7 +24,7 @@ The layout (drawn by `layout/pixel.py` with the kit's PCells) has the transistor
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the whole sign-off run (`make signoff`) of commit 8a0678e, on the extracted layout (capacitance only) unless the row says otherwise. That run ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending) and its fault check failed on a shared temporary file of the kit's PCells when two faults built the layout at once, which the Makefile now avoids.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the whole sign-off run (`make signoff`) of commit 8a0678e, on the extracted layout (capacitance only) unless the row says otherwise. That run ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending) and its fault check failed on a shared temporary file of the kit's PCells when two faults built the layout at once, which the Makefile now avoids. A clean-clone `.ci/run` of commit aec3209 then gave the same value for every row at every corner, caught all four planted faults, and ended SIGNOFF OPEN for the specification and SIGNOFF PASS for `signoff/pixel_layout.toml`, in 18 minutes on 8 cores.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
