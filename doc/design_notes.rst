@@ -361,7 +361,10 @@ the reference's loops and no nodeset, gmin stepping converged in all 22 cases
 tt at 27 C with mismatch, codes 4 and 12). The loops keep a DC gain of 6000 and
 more, so the trip moves by microvolts. Two trim samples at ff_hot then took 37 s
 in all (`signoff sim ... trim --corner ff_hot --samples 2`), and the spiking
-bench at tt gave the same figures as the CI run.
+bench at tt gave the same figures as the CI run. With the model's benches, the
+controller's testbench and flow added, a clean-clone CI run of commit aec3209
+took 17.8 minutes on 8 cores (the specification's rows 746 s, its faults 268 s,
+the layout configuration under a minute).
 
 Charge per code of the drawn pixel
 ----------------------------------
