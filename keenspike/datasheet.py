@@ -78,7 +78,7 @@ def bench_figures(folder, bench, corner):
 def parameters(figures):
     return model.Parameters(figures["q0_fc"] * 1e-15,
                             tuple(figures[f"dq{bit}_fc"] * 1e-15 for bit in range(model.BITS)),
-                            figures["dead_time_ns"] * 1e-9, figures["leakage_pa"] * 1e-12)
+                            figures["lost_time_ns"] * 1e-9, figures["leakage_pa"] * 1e-12)
 
 
 def pending(path):

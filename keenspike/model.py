@@ -149,7 +149,7 @@ def report_parameters(parameters):
     report("q0_fc", parameters.q0 * 1e15)
     for bit in range(BITS):
         report(f"dq{bit}_fc", parameters.dq[bit] * 1e15)
-    report("dead_time_ns", parameters.t_dead * 1e9)
+    report("lost_time_ns", parameters.t_dead * 1e9)  # T from two currents, as spiking.lost_time_ns
     report("leakage_pa", parameters.i_leak * 1e12)
     report("lsb_pct", 100 * parameters.lsb() / parameters.charge(8))
     report("weight_error_pct", 100 * parameters.weight_error())

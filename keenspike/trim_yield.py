@@ -16,9 +16,9 @@ TARGET_FC = 60.0
 TOLERANCE = 0.03
 VDD = 1.2  # the trim is specified at 1.2 V and 27 C at every process corner
 CONTROLLER_TARGET = 1024
-FIGURES = ("q0_fc", "dq0_fc", "dq1_fc", "dq2_fc", "dq3_fc", "dead_time_ns", "leakage_pa")
+FIGURES = ("q0_fc", "dq0_fc", "dq1_fc", "dq2_fc", "dq3_fc", "lost_time_ns", "leakage_pa")
 SCALES = {"q0_fc": 1e-15, "dq0_fc": 1e-15, "dq1_fc": 1e-15, "dq2_fc": 1e-15, "dq3_fc": 1e-15,
-          "dead_time_ns": 1e-9, "leakage_pa": 1e-12}
+          "lost_time_ns": 1e-9, "leakage_pa": 1e-12}
 
 DECK = """trim yield: controller against the pixel model, {corner} draw {draw}
 {card}
@@ -100,7 +100,7 @@ def draws(samples, count, seed):
             result.append(model.Parameters(
                 values["q0_fc"] * SCALES["q0_fc"],
                 tuple(values[f"dq{bit}_fc"] * SCALES[f"dq{bit}_fc"] for bit in range(model.BITS)),
-                max(values["dead_time_ns"], 0.0) * SCALES["dead_time_ns"],
+                max(values["lost_time_ns"], 0.0) * SCALES["lost_time_ns"],
                 values["leakage_pa"] * SCALES["leakage_pa"]))
         except ValueError:
             continue
@@ -138,7 +138,7 @@ def run_draw(folder, corner, draw, parameters, vvp):
 def getattr_figure(parameters, name):
     if name.startswith("dq"):
         return parameters.dq[int(name[2])] / SCALES[name]
-    attribute = {"q0_fc": "q0", "dead_time_ns": "t_dead", "leakage_pa": "i_leak"}[name]
+    attribute = {"q0_fc": "q0", "lost_time_ns": "t_dead", "leakage_pa": "i_leak"}[name]
     return getattr(parameters, attribute) / SCALES[name]
 
 

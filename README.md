@@ -53,7 +53,7 @@ The sign-off's own table labels the spiking bench's rows (dead time, rate ratio,
 
 ### Pixel model
 
-`model/pixel.va` (OpenVAF, built by `make model`) integrates the spike phase at f = I / (Q(code) + I T), with I the input less the node leakage, clamped smoothly at zero, Q the charge of code 0 plus each set trim group's charge, and T the dead time. req rises once per whole cycle of phase. The model bench fits it at each corner from the extracted pixel: codes 7, 8, 9, 10 and 12 at 200 nA, code 8 at 1 uA for T, and the node held at three levels with no input for the leakage. It then agrees with the transistors at 100 nA within 0.15% at every corner. The charge per code of the pixel is concave, so each group is taken about code 8, where the trim lands (design notes).
+`model/pixel.va` (OpenVAF, built by `make model`) integrates the spike phase at f = I / (Q(code) + I T), with I the input less the node leakage, clamped smoothly at zero, Q the charge of code 0 plus each set trim group's charge, and T the time lost per spike (printed as model.lost_time_ns, from 200 nA and 1 uA, like the spiking bench's lost_time_ns; not the dead time of row 1). req rises once per whole cycle of phase. The model bench fits it at each corner from the extracted pixel: codes 7, 8, 9, 10 and 12 at 200 nA, code 8 at 1 uA for T, and the node held at three levels with no input for the leakage. It then agrees with the transistors at 100 nA within 0.15% at every corner. The charge per code of the pixel is concave, so each group is taken about code 8, where the trim lands (design notes).
 
 The trim, drift and co-simulation benches fit the model to each sample's own transistor runs, find the code with the controller's nearest-code search on the model (windows of 1024 expected spikes) and then measure the transistors at that code.
 
