@@ -297,7 +297,7 @@ node locally, and a request latch raises an address event on a four-phase
 handshake. A 4-bit MIM trim sets the charge per spike, and a SystemVerilog
 controller finds the code from a 200 nA reference current.
 
-Every figure below comes from the whole sign-off run (``make signoff``) of
+Every figure below comes from the whole sign-off (``make signoff`` or ``.ci/run``) of
 commit {commit}, read from its ``spec/values.csv``, except the trim yield,
 which comes from ``make yield`` (the records in ``doc/trim_yield.csv``). Each
 row names its source: the extracted layout (capacitance only), the schematic,

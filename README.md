@@ -24,7 +24,7 @@ The layout (drawn by `layout/pixel.py` with the kit's PCells) has the transistor
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the whole sign-off run (`make signoff`) of commit 8a0678e, on the extracted layout (capacitance only) unless the row says otherwise. That run ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending) and its fault check failed on a shared temporary file of the kit's PCells when two faults built the layout at once, which the Makefile now avoids. A clean-clone `.ci/run` of commit aec3209 then gave the same value for every row at every corner, caught all four planted faults, and ended SIGNOFF OPEN for the specification and SIGNOFF PASS for `signoff/pixel_layout.toml`, in 18 minutes on 8 cores.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the clean-clone `.ci/run` of commit 8aa8601 (18.9 minutes on 8 cores), on the extracted layout (capacitance only) unless the row says otherwise; the datasheet is made from that run. It ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending), caught all four planted faults, and ended SIGNOFF PASS for `signoff/pixel_layout.toml`. The whole `make signoff` of 8a0678e and the clean-clone runs of aec3209 gave the same value for every row at every corner.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every 
 | (a) Dead time, stretch | at most 2 ns | 7.45 ns | ss_cold | extracted | missed |
 | (b) Charge spread before trim, stretch | sigma/mean at most 3% | 9.3% over 30 samples | tt | extracted | missed |
 
-The sign-off's own table labels the spiking bench's rows (dead time, rate ratio, amplifier edges) "on the schematic": that bench takes the trip from a schematic copy of the amplifier held by a source, whose DC trip a capacitance-only extraction leaves unchanged, while the pixel in it is the Magic extraction of `build/layout/pixel.gds`. The other pixel decks include only the top level, so the sign-off reads them as the extracted pixel; in the run of 8a0678e they still included the block schematics (unused by the flat extracted pixel) and carried the label too. The first-stage current comes from the hillock block bench on the schematic.
+The sign-off's own table labels the spiking bench's rows (dead time, rate ratio, amplifier edges) "on the schematic": that bench takes the trip from a schematic copy of the amplifier held by a source, whose DC trip a capacitance-only extraction leaves unchanged, while the pixel in it is the Magic extraction of `build/layout/pixel.gds`. The other pixel decks include only the top level, so the sign-off reads them as the extracted pixel; before commit aec3209 they also included the block schematics (unused by the flat extracted pixel) and carried the label too. The first-stage current comes from the hillock block bench on the schematic.
 
 ### Pixel model
 
