@@ -11,9 +11,14 @@ LAYOUT_DIR := build/layout
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all signoff test cosim model flow yield datasheet sim layout layout-plot clean
+.PHONY: all deps signoff test cosim model flow yield datasheet sim layout layout-plot clean
 
 all: signoff
+
+# PYTHON PACKAGES
+# What the project imports; make yield and make datasheet also need matplotlib.
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # SIGN-OFF
 signoff: cosim model layout

@@ -1,32 +1,46 @@
 * Array-side models shared by the pixel benches: bias mirrors, the replica reset
 * reference and the arbiter. None of them is part of the pixel.
 
-.subckt array_bias vbias_amp vbias_oneshot vreset vbench vss
+* Node level at which the array holds the amplifier's trip.
+.param trip_level=0.55
+
+.subckt array_bias vbias_amp vbias_oneshot vreset vsource vbench vss
 
 xmirrors vbias_amp vbias_oneshot mirror_amp vbench vss array_mirrors
 
-* REPLICA RESET REFERENCE
-* The array finds the amplifier's static trip with two servo loops on sixteen-fold
-* copies (m=16 draws a quarter of one copy's threshold mismatch). The first holds
-* a copy of the sense stage at half the supply, which gives the level of amp at the
-* sense threshold; the second holds a copy of the first stage's output at that
-* level. Each loop sees one stage's gain of about 10 and settles in about 0.2 us. A
-* loop around the whole amplifier saw a gain of up to 50000 and was unstable at ss.
-emid half vss vbench vss 0.5
-xsensecopy amp_reference sense_reference vbench vss replica_sense
-gsense vss amp_reference sense_reference half 80u
+* TRIP AND RESET LEVELS
+* The array holds the amplifier's trip at a fixed node level by servoing the first
+* stage's source line, and resets the node 0.30 V under that level. Both levels come
+* from a temperature-stable reference. Three loops on sixteen-fold copies (m=16 draws
+* a quarter of one copy's threshold mismatch) find the source level: a self-biased
+* copy of the first buffer gives its threshold, the second loop holds a copy of the
+* sense stage at that threshold and so finds the level of amp there, and the third
+* holds a copy of the first stage's output at that level with its input at the trip
+* level. Each loop sees one stage's gain of about 10.
+xthreshold threshold vbench vss replica_buffer
+xsensecopy sense_gate sense_reference vbench vss replica_sense
+gsense vss amp_reference sense_reference threshold 80u
 csense amp_reference vss 10p
-xstagecopy replica stage_output mirror_amp vbench vss replica_stage
-gtrip replica vss amp_reference stage_output 60u
-ctrip replica vss 10p
+xstagecopy trip stage_output mirror_amp source_stage vbench vss replica_stage
+gsource source_servo vss stage_output amp_reference 60u
+csource source_servo vss 10p
 
 * A 100 Mohm hold across each integrator gives the open loops a DC path, so the
-* operating point converges by gmin stepping at every corner without a nodeset.
-* The loops keep a DC gain above 6000, which moves the trip by a few microvolts.
-rhold_sense amp_reference half 100meg
-rhold_trip replica half 100meg
-ereference reference vss replica vss 1
-vswing reference reset_source 0.3
+* operating point converges by gmin stepping at every corner without a nodeset. The
+* clamps keep the copies' terminals in range, where a loop that starts far off finds
+* a false solution through the gate's tunnelling current.
+rhold_sense amp_reference threshold 100meg
+rhold_source source_servo vss 100meg
+bsense_gate sense_gate vss v=min(max(v(amp_reference, vss), 0), v(vbench, vss))
+bsource source_line vss v=min(max(v(source_servo, vss), 0), 0.6)
+
+* The copy's line carries sixteen stage currents, so it gets a sixteenth of the pixel's.
+rline_copy source_line source_stage 12.5
+rline_source source_line vsource 200
+cdecouple_source vsource vss 1p
+* The reference comes up with the supply, as the mirrors' currents do.
+btrip trip vss v={trip_level}*min(max(v(vbench, vss)/{0.9*vdd}, 0), 1)
+vswing trip reset_source 0.3
 rline_reset reset_source vreset 200
 cdecouple_reset vreset vss 1p
 .ends array_bias
@@ -68,13 +82,19 @@ cack ack vss 2f
 * REPLICA COPIES
 * Devices of circuits/hillock.spice, sixteen-fold; tests/test_replica.py holds
 * them equal.
-.subckt replica_stage node amp vbias_amp vdd vss
-xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.22u l=0.13u as=0.075p ad=0.075p ps=1.12u pd=1.12u m=16
-xmnin amp node vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=16
+.subckt replica_stage node amp vbias_amp vsource vdd vss
+xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.28u l=0.13u as=0.095p ad=0.095p ps=1.24u pd=1.24u m=16
+xmnin amp node vsource vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u m=16
 .ends replica_stage
 
 .subckt replica_sense amp sense vdd vss
-xmsense cascode amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=16
-xmcascode sense vss cascode vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=16
-xmload sense vdd vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=16
+xmsense sense amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=16
+xmload sense vdd vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=16
 .ends replica_sense
+
+* The first buffer with its input tied to its output sits at its switching threshold.
+.subckt replica_buffer sense vdd vss
+xmbufp firebar sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=16
+xmbufn firebar sense vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=16
+rtie firebar sense 1
+.ends replica_buffer

@@ -10,7 +10,10 @@ xmirrors vbias_amp vbias_oneshot mirror_amp vbench 0 array_mirrors
 * A source holds the node, so the feedback capacitor cannot kick it and the ramp
 * shows the amplifier's own lag. The ramp runs at 5 mV/ns, the node's slope at 1 uA.
 vnode node 0 pwl(0 0.2 140n 0.9)
-xhillock node fire 0 vbench vbias_amp vbench 0 hillock
+* The array servoes the source line to hold the trip at a fixed level; a fixed
+* level here leaves the trip free and keeps the operating point simple.
+vsource vsource 0 0.15
+xhillock node fire 0 vbench vbias_amp vsource vbench 0 hillock
 cfire fire 0 1.7f ; one-shot input
 
 .option method=gear

@@ -1,23 +1,22 @@
-.subckt hillock node fire pulse pulse_b vbias_amp vdd vss
+.subckt hillock node fire pulse pulse_b vbias_amp vsource vdd vss
 
 * STARVED FIRST STAGE
-* The input PMOS of an inverter would sit on at every level of the node's swing
-* and only eat the headroom of the starving device, so the stage is the input NMOS
-* against the array's current. The starving device has its source on vdd like the
-* array's diode, and the stage carries that current at its trip at every corner.
-xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.22u l=0.13u as=0.075p ad=0.075p ps=1.12u pd=1.12u ; 2.2 uA from the array's 0.5/0.13 diode at 5 uA; short for a low output resistance
-xmnin amp node vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; strong inversion holds the trip near 0.45 V at ff 70 C, where the off reset switch leaks 84 pA
+* The input NMOS works against the array's current. Its source sits on vsource,
+* which the array servoes so that the stage trips at a fixed node level, so the
+* input can be wide and weakly inverted for gm and matching.
+xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.28u l=0.13u as=0.095p ad=0.095p ps=1.24u pd=1.24u ; 2.8 uA from the array's 0.5/0.13 diode at 5 uA, same length so the copy holds at every corner
+xmnin amp node vsource vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; gm/I near 20 at the trip; 0.75 um2 of gate for matching
 xmpullup amp pulse_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; returns amp to vdd early in the pulse
 
-* SECOND STAGE
-* The sense stage is cascoded so that its gain puts no Miller capacitance on amp.
-xmsense cascode amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.5 fF of gate on amp
-xmcascode sense vss cascode vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; gate at vss holds cascode near 0.6 V
-xmload sense vdd vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak load, each step stronger costs 0.05 uW at 100 nA
-xmsensereset sense pulse vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; drops fire early in the pulse, so the feedback's down kick lands while the reset is on
-xmbufp firebar sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives only the output stage
-xmbufn firebar sense vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmoutp fire firebar vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 9 fF of feedback and one-shot load in about 50 ps
+* SENSE STAGE
+xmsense sense amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.5 fF of gate on amp
+xmload sense vdd vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; flows only while amp is low; a weaker load slows the trip at every input
+xmsensereset sense pulse vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drops fire early in the pulse, so the feedback's down kick lands while the reset is on
+
+* BUFFERS
+xmbufp firebar sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; threshold under half the supply, where the sense stage is fastest
+xmbufn firebar sense vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoutp fire firebar vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 6 fF of feedback and the one-shot's stacks
 xmoutn fire firebar vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * FEEDBACK

@@ -75,8 +75,12 @@ def settled(data, vdd, margin=5e-9):
 
 def spiking():
     vdd = supply()
-    sweep = record("spiking_10n.txt", ["v(trip_node)", "v(trip_fire)"])
-    trip = measure.trip_voltage(sweep["v(trip_node)"], sweep["v(trip_fire)"], vdd)
+    sweep = record("spiking_10n.txt", ["v(trip_node)", "v(xtrip.fire)"])
+    # The copy's node steps down once it has fired, so the sweep ends at its first fall.
+    falling = np.flatnonzero(np.diff(sweep["v(trip_node)"]) < -0.01)
+    end = falling[0] + 1 if falling.size else sweep["time"].size
+    rising = {name: values[:end] for name, values in sweep.items()}
+    trip = measure.trip_voltage(rising["v(trip_node)"], rising["v(xtrip.fire)"], vdd)
     report("trip_v", trip)
 
     columns = [NODE, FIRE, PULSE, VRESET]
@@ -103,6 +107,11 @@ def spiking():
             times = measure.dead_times(t, node, pulse, trip, vdd)
             report(f"dead_time_{label}_ns", times.max() * 1e9)
             dead[current] = times.max()
+
+            # Segments of the longest spike: trip to fire, fire to the switch on, the reset.
+            segments = measure.dead_time_segments(t, node, data[FIRE], pulse, trip, vdd)[np.argmax(times)]
+            for name, value in zip(("trip_to_fire", "fire_to_switch", "switch_to_settled"), segments):
+                report(f"{name}_{label}_ns", value * 1e9)
             report("amplifier_edges_per_spike", measure.edges_per_spike(t, data[FIRE], pulse, vdd))
 
     lost = measure.lost_time(period[1e-6], period[10e-9], 1e-6, 10e-9)
@@ -122,6 +131,7 @@ def spiking():
 # HILLOCK
 
 STAGE_SWING = 0.3  # node swing below the trip, as the reset sets it
+TRIP_MARGIN = 0.5e-3  # under the trip, on the branch the node approaches from
 
 
 def hillock():
@@ -135,9 +145,11 @@ def hillock():
     report("trip_v", trip)
 
     # Device currents are read only on the schematic, so each must be a real number.
-    current = float(np.interp(trip, node, np.abs(stage)))
+    # The latch makes the trip a jump, so the currents are read just under it.
+    below = trip - TRIP_MARGIN
+    current = float(np.interp(below, node, np.abs(stage)))
     report("stage_current_ua", current * 1e6)
-    report("starve_current_ua", float(np.interp(trip, node, np.abs(starve))) * 1e6)
+    report("starve_current_ua", float(np.interp(below, node, np.abs(starve))) * 1e6)
     report("idle_current_na", float(np.interp(trip - STAGE_SWING, node, np.abs(stage))) * 1e9)
 
     ramp = record("hillock_ramp.txt", ["v(node)", "v(fire)"])
@@ -146,6 +158,52 @@ def hillock():
     if crossing.size != 1 or fired.size != 1:
         raise BenchError(f"the ramp crosses the trip {crossing.size} times and fire rises {fired.size} times")
     report("ramp_lag_ns", (fired[0] - crossing[0]) * 1e9)
+
+
+# RESET LEVEL
+
+def reset_level():
+    vdd = supply()
+    for code in (0, 15):
+        data = record(f"reset_level_{code}.txt", [NODE, PULSE, VRESET])
+        levels = measure.opening_levels(data["time"], data[NODE], data[PULSE], vdd)[1:]
+        if not levels.size:
+            raise BenchError(f"code {code}: one complete pulse after the first is needed")
+        report(f"opening_level_code{code}_mv", (levels.mean() - float(np.median(data[VRESET]))) * 1e3)
+        period = measure.mean_period(pulse_rises(data, vdd))
+        report(f"charge_code{code}_fc", measure.charge_per_spike(200e-9, period) * 1e15)
+
+
+# POWER BREAKDOWN
+
+POWER_COLUMNS = {
+    "first_stage": ["@n.xhillock.xmstarve.nsg13_lv_pmos[ids]", "@n.xhillock.xmpullup.nsg13_lv_pmos[ids]"],
+    "sense_stage": ["@n.xhillock.xmsense.nsg13_lv_pmos[ids]"],
+    "reset_driver": ["@n.xoneshot.xmppulse.nsg13_lv_pmos[ids]"],
+}
+
+
+def power():
+    vdd = supply()
+    columns = ["v(pulse)", "i(vdd)", "i(vhillock)", "i(voneshot)", "i(vhandshake)"]
+    columns += [name for names in POWER_COLUMNS.values() for name in names]
+    data = record("power.txt", columns)
+    rises = pulse_rises({**data, PULSE: data["v(pulse)"]}, vdd)
+    start, stop = rises[1], rises[-1]
+
+    # The block sources sit between vdd and each block and read the block's current
+    # as positive, like the PMOS drain currents; vdd reads negative while it delivers.
+    def watts(*names):
+        return sum(measure.average_power(data["time"], -data[name] if name == "i(vdd)" else data[name],
+                                         vdd, start, stop) for name in names)
+
+    parts = {name: watts(*names) for name, names in POWER_COLUMNS.items()}
+    parts["buffers"] = watts("i(vhillock)") - parts["first_stage"] - parts["sense_stage"]
+    parts["oneshot"] = watts("i(voneshot)") - parts["reset_driver"]
+    parts["handshake"] = watts("i(vhandshake)")
+    for name, value in parts.items():
+        report(f"{name}_uw", value * 1e6)
+    report("total_uw", watts("i(vdd)") * 1e6)
 
 
 # EVENTS
@@ -236,12 +294,14 @@ def spread():
 
 BENCHES = {
     "hillock": hillock,
+    "power": power,
+    "reset_level": reset_level,
     "spiking": spiking,
     "events": events,
     "handshakes": handshakes,
     "startup": startup,
     "leakage": leakage,
-    "spread": spread,
+    "spread": spread, "power": power,
 }
 
 

@@ -103,8 +103,9 @@ def _pulses(t, pulse, vdd):
 def _spikes(t, node, pulse, v_trip, vdd):
     """Complete spikes as (trip, rise, fall).
 
-    trip is the last rising crossing of v_trip at or before the pulse's rise
-    and after the previous pulse's fall.
+    trip is the first rising crossing of v_trip after the previous pulse's fall
+    and at or before the pulse's rise: the node may dip back under v_trip while
+    the amplifier switches and cross it again on the feedback's kick.
     """
     trips = crossings(t, node, v_trip, "rise")
     spikes = []
@@ -113,7 +114,7 @@ def _spikes(t, node, pulse, v_trip, vdd):
         own = trips[(trips > previous_fall) & (trips <= rise)]
         if not own.size:
             raise ValueError(f"pulse rising at {rise:.6g} s has no rising crossing of v_trip before it")
-        spikes.append((own[-1], rise, fall))
+        spikes.append((own[0], rise, fall))
         previous_fall = fall
     return spikes
 
@@ -244,6 +245,29 @@ def dead_times(t, node, pulse, v_trip, vdd, band=10e-3, fit_start=1e-9, fit_stop
     return np.array(result)
 
 
+def dead_time_segments(t, node, fire, pulse, v_trip, vdd, **settling):
+    """Per complete spike, the dead time of dead_times split at fire's rise and
+    the pulse's rise (both through vdd/2): trip to fire, fire to the switch on,
+    and the switch on until the dead time ends, as rows of three.
+
+    fire's rise is its first rising crossing after the previous pulse's fall and
+    at or before this pulse's rise. The first segment is negative when the
+    amplifier switches before the node reaches v_trip.
+    """
+    totals = dead_times(t, node, pulse, v_trip, vdd, **settling)
+    t, fire = _signals(t, fire=fire)
+    rises = crossings(t, fire, _scalar(vdd, "vdd", positive=True) / 2, "rise")
+    rows = []
+    previous_fall = -np.inf
+    for (trip, rise, fall), total in zip(_spikes(t, node, pulse, v_trip, vdd), totals):
+        own = rises[(rises > previous_fall) & (rises <= rise)]
+        if not own.size:
+            raise ValueError(f"fire does not rise before the pulse rising at {rise:.6g} s")
+        rows.append((own[0] - trip, rise - own[0], total - (rise - trip)))
+        previous_fall = fall
+    return np.array(rows).reshape(-1, 3)
+
+
 def overshoots(t, node, pulse, v_trip, vdd):
     """Per complete pulse, the node maximum from the preceding rising crossing
     of v_trip to the pulse's fall, less v_trip."""
@@ -305,6 +329,23 @@ def reset_steps(t, node, pulse, vdd, settle):
         result.append(np.interp(fall + settle, t, node) - np.interp(start[-1], t, node))
     if not result:
         raise ValueError("no pulse ends at least settle before the end of the record")
+    return np.array(result)
+
+
+def opening_levels(t, node, pulse, vdd):
+    """Per complete pulse, the node where the pulse's falling edge crosses 0.9 vdd,
+    as the reset switch starts to open."""
+    vdd = _scalar(vdd, "vdd", positive=True)
+    t, node, pulse = _signals(t, node=node, pulse=pulse)
+    high_falls = crossings(t, pulse, 0.9 * vdd, "fall")
+    result = []
+    for rise, fall in _pulses(t, pulse, vdd):
+        start = high_falls[(high_falls > rise) & (high_falls <= fall)]
+        if not start.size:
+            raise ValueError(f"pulse rising at {rise:.6g} s never reaches 0.9 vdd")
+        result.append(np.interp(start[-1], t, node))
+    if not result:
+        raise ValueError("no complete pulse in the record")
     return np.array(result)
 
 

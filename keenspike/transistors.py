@@ -92,6 +92,12 @@ def pixel_netlist(root):
     return [f".include {netlist}"], flat
 
 
+def bench_setting(root):
+    """benches/pixel_bench.spice with its includes made absolute, for a deck run in another folder."""
+    lines = (root / "benches" / "pixel_bench.spice").read_text().splitlines()
+    return [f".include {root}/{line.split()[1]}" if line.lower().startswith(".include") else line for line in lines]
+
+
 def deck(title, body, control, current=REFERENCE_CURRENT, code=8, static_code=True, temperature=None):
     root = Path.cwd()
     netlist, state = pixel_netlist(root)
@@ -101,7 +107,7 @@ def deck(title, body, control, current=REFERENCE_CURRENT, code=8, static_code=Tr
         *netlist,
         f".include {root}/benches/array_models.spice",
         f".param iin={current:g} code={code} supply_start={{vdd}} supply_ramp=1n hold_resistance=1e15",
-        f".include {root}/benches/pixel_bench.spice",
+        *bench_setting(root),
         f".include {root}/benches/trim_code.spice" if static_code else "",
         body,
         ".ic v(node)=0.3",

@@ -159,11 +159,11 @@ def test_dead_times_to_switch_off():
     assert measure.dead_times(t, node, pulse, V_TRIP, VDD) == pytest.approx(expected[::-1], rel=1e-6)
 
 
-def test_dead_times_from_last_trip_crossing():
+def test_dead_times_from_first_trip_crossing():
     node = [(0, V_RESET), (30.5, 0.705), (31.5, 0.695), (32, 0.71), (32.5, V_RESET)]
     pulse = [(31.9, 0.0), (32, VDD), (33.5, VDD), (33.6, 0.0)]
     t, node, pulse = train((node, pulse))
-    expected = 33.55 - (31.5 + 0.5 / 3)
+    expected = 33.55 - 30.5 * (0.70 - V_RESET) / (0.705 - V_RESET)
     assert measure.dead_times(t, node, pulse, V_TRIP, VDD) == pytest.approx([expected * NS], rel=1e-6)
 
 
@@ -182,6 +182,35 @@ def test_dead_times_node_integrating_at_once():
     node_points += [(top + 1.55, V_RESET), (top + 11.55, V_RESET + 0.1)]
     t, node, pulse = train((node_points, pulse_points))
     assert measure.dead_times(t, node, pulse, V_TRIP, VDD) == pytest.approx([2.55 * NS], rel=1e-6)
+
+
+def test_dead_time_segments():
+    t, node, pulse = train(spike(0, 0.71), spike(40, 0.73))
+    fire = logic(t, (30.2, 31.5), (72.5, 73.5))
+    rows = measure.dead_time_segments(t, node, fire, pulse, V_TRIP, VDD)
+    expected = np.array([[0.25, 0.70, 1.60], [2.55, 0.40, 1.60]]) * NS
+    assert rows == pytest.approx(expected, rel=1e-6)
+    assert rows.sum(axis=1) == pytest.approx(measure.dead_times(t, node, pulse, V_TRIP, VDD), rel=1e-6)
+
+    t, node, pulse = train(spike(0, 0.73), spike(40, 0.71))
+    fire = logic(t, (32.5, 33.5), (70.2, 71.5))
+    rows = measure.dead_time_segments(t, node, fire, pulse, V_TRIP, VDD)
+    assert rows == pytest.approx(expected[::-1], rel=1e-6)
+
+
+def test_dead_time_segments_fire_before_trip():
+    t, node, pulse = train(spike(0, 0.71))
+    fire = logic(t, (29.8, 31.5))
+    rows = measure.dead_time_segments(t, node, fire, pulse, V_TRIP, VDD)
+    assert rows == pytest.approx(np.array([[-0.15, 1.10, 1.60]]) * NS, rel=1e-6)
+
+
+def test_dead_time_segments_failures():
+    t, node, pulse = train(spike(0, 0.71))
+    with pytest.raises(ValueError, match="does not rise"):
+        measure.dead_time_segments(t, node, np.zeros_like(t), pulse, V_TRIP, VDD)
+    with pytest.raises(ValueError):
+        measure.dead_time_segments(t, node, logic(t, (30.2, 31.5))[:-1], pulse, V_TRIP, VDD)
 
 
 def test_dead_times_failures():
@@ -360,3 +389,24 @@ def test_average_power_bad_input(current, start, stop):
     t = np.array([0.0, 10.0]) * US
     with pytest.raises(ValueError):
         measure.average_power(t, np.full(2, current), VDD, start, stop)
+
+
+def test_opening_levels():
+    t, node, pulse = train(spike(0, 0.71), spike(40, 0.73))
+    node = node + np.interp(t, [0.0, 60 * NS, 61 * NS, END_NS * NS], [0.0, 0.0, 0.02, 0.02])
+    # The pulse's falling edge crosses 0.9 vdd 1.51 ns after each peak, where the node is back at vreset.
+    assert measure.opening_levels(t, node, pulse, VDD) == pytest.approx([V_RESET, V_RESET + 0.02], abs=1e-9)
+
+    t, node, pulse = train(spike(0, 0.73), spike(40, 0.71))
+    node = node + np.interp(t, [0.0, 30 * NS, 31 * NS, END_NS * NS], [0.0, 0.0, 0.02, 0.02])
+    assert measure.opening_levels(t, node, pulse, VDD) == pytest.approx([V_RESET + 0.02, V_RESET + 0.02], abs=1e-9)
+
+
+def test_opening_levels_failures():
+    t, node, pulse = train(spike(0, 0.71))
+    with pytest.raises(ValueError, match="0.9 vdd"):
+        measure.opening_levels(t, node, pulse * 0.8, VDD)
+    with pytest.raises(ValueError, match="no complete pulse"):
+        measure.opening_levels(t, node, np.zeros_like(t), VDD)
+    with pytest.raises(ValueError):
+        measure.opening_levels(t[:-1], node, pulse, VDD)

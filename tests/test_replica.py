@@ -21,7 +21,8 @@ def subcircuit(path, name):
 
 @pytest.mark.parametrize("copy, names", [
     ("replica_stage", {"xmstarve", "xmnin"}),
-    ("replica_sense", {"xmsense", "xmcascode", "xmload"}),
+    ("replica_sense", {"xmsense", "xmload"}),
+    ("replica_buffer", {"xmbufp", "xmbufn"}),
 ])
 def test_replica_copies_the_amplifier(copy, names):
     amplifier = subcircuit(ROOT / "circuits" / "hillock.spice", "hillock")
