@@ -16,7 +16,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 all: signoff
 
 # PYTHON PACKAGES
-# What the project imports; make yield and make datasheet also need matplotlib.
+# What the project imports.
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 

@@ -1,8 +1,9 @@
 * Array-side models shared by the pixel benches: bias mirrors, the replica reset
 * reference and the arbiter. None of them is part of the pixel.
 
-* Node level at which the array holds the amplifier's trip.
-.param trip_level=0.55
+* Node level at which the array holds the amplifier's trip, and the node's swing
+* from the reset level up to it.
+.param trip_level=0.55 swing=0.29
 
 .subckt array_bias vbias_amp vbias_oneshot vreset vsource vbench vss
 
@@ -10,7 +11,7 @@ xmirrors vbias_amp vbias_oneshot mirror_amp vbench vss array_mirrors
 
 * TRIP AND RESET LEVELS
 * The array holds the amplifier's trip at a fixed node level by servoing the first
-* stage's source line, and resets the node 0.30 V under that level. Both levels come
+* stage's source line, and resets the node 0.29 V under that level. Both levels come
 * from a temperature-stable reference. Three loops on sixteen-fold copies (m=16 draws
 * a quarter of one copy's threshold mismatch) find the source level: a self-biased
 * copy of the first buffer gives its threshold, the second loop holds a copy of the
@@ -40,7 +41,7 @@ rline_source source_line vsource 200
 cdecouple_source vsource vss 1p
 * The reference comes up with the supply, as the mirrors' currents do.
 btrip trip vss v={trip_level}*min(max(v(vbench, vss)/{0.9*vdd}, 0), 1)
-vswing trip reset_source 0.3
+vswing trip reset_source {swing}
 rline_reset reset_source vreset 200
 cdecouple_reset vreset vss 1p
 .ends array_bias
@@ -84,7 +85,7 @@ cack ack vss 2f
 * them equal.
 .subckt replica_stage node amp vbias_amp vsource vdd vss
 xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.28u l=0.13u as=0.095p ad=0.095p ps=1.24u pd=1.24u m=16
-xmnin amp node vsource vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u m=16
+xmnin amp node vsource vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=16
 .ends replica_stage
 
 .subckt replica_sense amp sense vdd vss

@@ -14,7 +14,7 @@ events: handshakes per reset at three currents, charge and power at 100 nA
 set wr_singlescale
 set wr_vecnames
 alter isensor dc=10n
-tran 1n 17u
+tran 1n 17u 0 0.2n
 wrdata events_10n.txt v(xpixel.pulse) v(req) v(ack) i(vdd)
 
 alter isensor dc=100n

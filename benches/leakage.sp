@@ -6,9 +6,9 @@ leakage: net node current with no input, node held at four levels over its swing
 .include benches/trim_code.spice
 
 * NODE HOLD
-* Steps of 2 us at vreset and 0.1, 0.2 and 0.27 V above it; the top step stays
-* below the trip at every corner.
-bhold node 0 v=v(vreset)+pwl(time, 0, 0, 2u, 0, 2.05u, 0.1, 4u, 0.1, 4.05u, 0.2, 6u, 0.2, 6.05u, 0.27, 8u, 0.27)
+* Steps of 2 us at vreset and 0.09, 0.18 and 0.26 V above it; the top step stays
+* 30 mV under the trip.
+bhold node 0 v=v(vreset)+pwl(time, 0, 0, 2u, 0, 2.05u, 0.09, 4u, 0.09, 4.05u, 0.18, 6u, 0.18, 6.05u, 0.26, 8u, 0.26)
 
 .include benches/initial_state.spice
 .option method=gear reltol=1e-4

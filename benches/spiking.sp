@@ -10,10 +10,11 @@ spiking: trip, dead time, rate linearity and amplifier edges at code 8
 * holds the node, so neither the feedback kick nor the reset moves it, and fire's
 * first rise marks the static trip of the same drawn pixel. The ramp crosses the
 * trip at 5 mV/us, a tenth of the node's slope at 10 nA. Once the copy has fired,
-* its node steps 0.1 V down, so that it does not fire again for the rest of the run.
+* its node steps 0.1 V down over a few more pulses, so that it does not fire
+* again for the rest of the run.
 xtrip_array trip_bias_amp trip_bias_oneshot trip_vreset trip_vsource vbench 0 array_bias
-btrip_node trip_node 0 v={trip_level-0.03}+5e3*time-(v(trip_fired) > 0.5 ? 0.1 : 0)
-bfired 0 trip_fired i=(v(xtrip.fire) > 0.5*{vdd} ? 1m : 0)
+btrip_node trip_node 0 v={trip_level-0.03}+5e3*time-0.1*min(max(2*v(trip_fired)-0.5, 0), 1)
+bfired 0 trip_fired i=(v(xtrip.fire) > 0.5*{vdd} ? 0.2m : 0)
 cfired trip_fired 0 1p
 rfired trip_fired 0 1e12
 xtrip trip_node trip_vreset trip_vsource trip_bias_amp trip_bias_oneshot trim0 trim1 trim2 trim3 trip_req 0 vbench 0 pixel
@@ -34,7 +35,7 @@ ctrip_req trip_req 0 100f
 set wr_singlescale
 set wr_vecnames
 alter isensor dc=10n
-tran 1n 17u
+tran 1n 17u 0 0.2n
 wrdata spiking_10n.txt v(node) v(xpixel.fire) v(xpixel.pulse) v(vreset) v(trip_node) v(xtrip.fire)
 
 alter isensor dc=200n

@@ -5,7 +5,7 @@
 * which the array servoes so that the stage trips at a fixed node level, so the
 * input can be wide and weakly inverted for gm and matching.
 xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.28u l=0.13u as=0.095p ad=0.095p ps=1.24u pd=1.24u ; 2.8 uA from the array's 0.5/0.13 diode at 5 uA, same length so the copy holds at every corner
-xmnin amp node vsource vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; gm/I near 20 at the trip; 0.75 um2 of gate for matching
+xmnin amp node vsource vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/I near 18 at the trip; 0.5 um2 of gate for matching, less would cost the trim
 xmpullup amp pulse_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; returns amp to vdd early in the pulse
 
 * SENSE STAGE
@@ -20,5 +20,5 @@ xmoutp fire firebar vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.6
 xmoutn fire firebar vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * FEEDBACK
-xcfb node fire cap_cmim w=2u l=2u ; 6 fF, kicks the node by about 36 mV
+xcfb node fire cap_cmim w=2u l=2u ; 6 fF, kicks the node by about 34 mV
 .ends hillock

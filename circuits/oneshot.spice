@@ -21,11 +21,12 @@ xmnpulseb pulse_b pulse vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 
 * WIDTH DELAY
 * width_pending is high from the pulse's start until the width runs out, and low while
-* idle. The width is the shortest reset that settles the node at ss; the pulse lasts
-* longer where fire falls later.
+* idle. A shorter pulse leaves the node short of vreset by a residue that grows with
+* the switch's resistance, and so with temperature, which the charge drift cannot take.
 xmpwidth width_ramp pulse vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; recharges the ramp within 0.2 ns
 xmnwidth width_ramp pulse width_tail vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch only, the starved device limits
-xmnwidthstarve width_tail vbias_oneshot vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 6 uA from the 3 uA diode into about 3 fF of ramp
+xmnwidthstarve width_tail vbias_oneshot vss vss sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 7.2 uA from the 3 uA diode
+xcwidth width_ramp vss cap_cmim w=1.15u l=1.15u ; with the drawn ramp's 4.5 fF and 7.2 uA, about six reset time constants at ss 70 C, code 15
 xmpwidthdone width_done width_ramp vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; light gate on the ramp
 xmnwidthdone width_done width_ramp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the PMOS, trips near 0.45 V
 xmppendingpulse pending_pull pulse_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair, rises long before the width runs out

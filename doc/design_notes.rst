@@ -435,3 +435,209 @@ reset test checks each output on its own. The bench's pixel places its spikes
 half a nanosecond off the clock edges, so every window count is exact; a
 request that meets a clock edge is not targeted here. The co-simulation
 against the transistor pixel runs with requests at no fixed phase to the clock.
+
+Power at 100 nA by block
+------------------------
+
+Speed costs current, and the power row had 5% left, so we split the 100 nA
+power by block before choosing where to spend. ``benches/power.sp`` puts each
+block on a supply source of its own and splits the amplifier and the one-shot by
+their devices' currents, so it runs on the schematic only
+(`signoff sim signoff/keenspike.toml power --corner tt --schematic`). The first
+column is an own run of the same deck on the circuits of commit ce4fef0, the
+second the design as built. Both are schematics without wiring; the extracted
+pixel adds about 0.08 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, uW at 100 nA, tt
+     - ce4fef0
+     - As built
+   * - First stage (starving device and pull-up)
+     - 0.954
+     - 0.693
+   * - Sense stage
+     - 0.178
+     - 0.393
+   * - Buffers
+     - 0.083
+     - 0.143
+   * - One-shot, without the reset driver
+     - 0.119
+     - 0.105
+   * - Reset driver
+     - 0.044
+     - 0.075
+   * - Handshake with the 100 fF req line
+     - 0.438
+     - 0.370
+   * - Total
+     - 1.816
+     - 1.779
+
+The first stage spends half of it. Its input conducts over the last 100 mV or so
+of every ramp, and the 0.15/1 um input of ce4fef0 was in strong inversion, so it
+still drew 45% of its trip current 100 mV under the trip. The req line alone
+takes 0.24 uW. The new input is weakly inverted and its current falls by e every
+40 mV or so under the trip, which paid for a 27% higher trip current and a
+stronger sense stage.
+
+Timing chain on a fixed trip
+----------------------------
+
+On the drawn pixel of commit ce4fef0 the regeneration set the dead time (review
+case R13): trip to fire took 5.0 ns at ss_cold and 10 nA. Three things held the
+old chain back. The trip, set by the 0.15/1 um input's threshold, moved 150 mV
+over the corners and set vreset with it, so the off reset switch leaked most at
+ff 70 C and could be only 2 um wide. The input needed strong inversion for that
+trip, so it had little gm for its current. And the one-shot took four gate
+delays from fire to the switch.
+
+The chain as built:
+
+- The input NMOS (1.5/0.5 um) has its source on vsource, a line that the array
+  servoes so that the amplifier trips at 0.55 V at every corner, and vreset is
+  0.25 V. In our own DC sweeps of the schematic the static trip sits within
+  0.12 mV of 0.55 V at five corners. The input is weakly inverted: about three
+  times the gm of the old input at the same current and five times its gate
+  area.
+- With vreset fixed, the off switch always has its gate 0.25 V under its source
+  and leaks about 10 pA at ff 70 C, so it is 4 um wide.
+- The first stage carries 2.8 uA. The sense stage has no cascode and a 0.15/2 um
+  load, and the first buffer (0.6/1.0 um) switches under half the supply, where
+  the sense stage is fastest.
+- One inverter drives the reset switch from the one-shot's C-element.
+
+The dead time is measured on the extracted pixel from the node's first crossing
+of the static trip of a copy of the drawn pixel (below), at 10 nA, 200 nA and
+1 uA.
+
+Recorded attempts on the new chain. Own runs of the schematic with estimated
+wiring (amp 1.0 fF, sense 1.2 fF, one-shot nets 1.5 to 2 fF, node 17 fF) at
+ss_cold, each the worst spike, as dead time (trip to fire, fire to switch on,
+switch on to settled) in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 10 nA
+     - 200 nA
+     - 1 uA
+   * - 1. Latch: an NMOS from amp to vss gated by sense, 3.3 uA, 0.3/0.3 um first
+       buffer. Trip taken as its static fold, 1.8 mV under 0.55 V.
+     - 8.21 (7.30, 0.23, 0.68)
+     - 3.87 (2.95, 0.23, 0.68)
+     - 2.87 (1.96, 0.23, 0.68)
+   * - 2. The same NMOS gated by fire, 2.8 uA.
+     - 6.40 (5.40, 0.31, 0.69)
+     - 4.04 (3.06, 0.29, 0.69)
+     - 3.00 (2.06, 0.25, 0.69)
+   * - 3. No feedback NMOS, 2.8 uA, 0.6/1.0 um first buffer.
+     - 4.96 (4.00, 0.29, 0.68)
+     - 3.90 (2.95, 0.27, 0.68)
+     - 2.99 (2.07, 0.25, 0.68)
+
+The latch of attempt 1 switched amp and sense on their own small nets before fire
+moved, but its hysteresis put the static trip 1.8 to 11.5 mV under the replica's
+over the corners, and at slow inputs the node waits at the fold, where the latch's
+loop gain is one: 7.3 ns at 10 nA. Gated by fire (attempt 2) it engaged too late
+to help and its crowbar added 0.24 uW at 100 nA. The 0.68 ns of attempt 3's reset
+was too short for the charge drift (below), so the pulse as built is about 1.1 ns
+at ss.
+
+Trip reference of the drawn pixel
+---------------------------------
+
+The spiking deck took its trip from a schematic copy of the amplifier, so the
+sign-off judged the dead time, the rate ratio and the amplifier's edges on the
+schematic. It now takes the trip from a second pixel in the deck, on array lines
+of its own, whose node a source ramps at 5 mV/us; the sign-off draws both pixels
+from the same extraction. Once the copy has fired its node steps 0.1 V down over
+a few pulses. A first version let the copy fire on for the rest of the 17 us run,
+which took minutes, and a step within 0.1 ns stopped the schematic runs with
+"timestep too small".
+
+At 10 nA the node climbs 0.05 mV/ns, so an error of 0.1 mV in the trip moves the
+10 nA dead time by 2 ns. The array's reference (vreset + 0.30 V) and the copy's
+trip agree within 0.12 mV at five corners on the schematic; the extracted figures
+are in the table of the last sign-off below.
+
+Dead time from the first trip crossing
+--------------------------------------
+
+The dead time began at the node's last rising crossing of the trip before the
+pulse. With the latch of attempt 1, the node crossed the trip, then dipped back
+under it by about 0.3 mV through the input's gate-drain capacitance as amp fell,
+and crossed again on the feedback's kick, so the figure left out the wait at the
+fold: 0.4 to 0.8 ns printed at 10 nA against 5.3 to 6.5 ns from the first
+crossing (review case F1). It now begins at the first crossing after the previous
+pulse has ended, and the bench prints each current's three segments.
+
+Reset level and the charge per code
+-----------------------------------
+
+``benches/reset_level.sp`` prints the node's level, less vreset, where the
+pulse's falling edge crosses 0.9 vdd, and the charge per spike at 200 nA, at
+codes 0 and 15 (schematic, own runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design, corner
+     - Code 0
+     - Code 15
+   * - ce4fef0, tt
+     - 10.8 mV, 36.9 fC
+     - 49.6 mV, 60.4 fC
+   * - ce4fef0, ss_hot
+     - 15.6 mV, 36.2 fC
+     - 76.4 mV, 55.4 fC
+   * - as built, tt
+     - -6.5 mV, 42.8 fC
+     - -4.1 mV, 75.8 fC
+   * - as built, ss_hot
+     - -6.5 mV, 42.6 fC
+     - -3.0 mV, 78.5 fC
+
+This is the cause of the concave charge per code. The old switch opened before
+the node had reached vreset, and more so the larger the node's capacitance: at
+code 15 the node stopped 50 to 76 mV short, so the swing, and with it each step,
+shrank towards the top codes. The first cut of the new one-shot ended the pulse
+about 0.35 ns after fire fell, 0.35 to 0.65 ns in all. That again left 20 to
+25 mV at code 15, and the residue grew with the switch's resistance, so with
+temperature: the drift bench read 4.1% at tt on the schematic against the 3% of
+row 4. The width is now set by 3.6 uA into a 2 fF MIM on the ramp, about six
+time constants of the node's reset at ss 70 C and code 15, and the node reaches
+vreset at both codes (the few millivolts under it are the vreset line's own
+dip). The drift bench then read 1.74% at tt and 1.55% at ff_hot on the
+schematic.
+
+The array's source line
+-----------------------
+
+vsource carries the first stage's current, about 0.6 uA per pixel on average at
+100 nA, and the trip moves about 1.2 mV per mV on it (review case F5, from the
+reviewer's runs). One pixel on 200 ohm sees a fraction of a millivolt, but a
+column of 256 pixels on a 475 ohm line fed from one end would put 44 mV, or
+about 16% of the charge, between its ends. The array must therefore feed vsource
+like a supply and servo it at the pixels: the line's resistance to the sense
+point times the number of pixels on it under about 7 kohm keeps the trip's spread
+along a column under 1% of the charge. The README states this with the ports;
+the benches model one pixel and do not check it.
+
+Array servo and the simulator
+-----------------------------
+
+The first servo of vsource found a false operating point at ff 70 C: the copy of
+the sense stage had its gate at 43 V, where the model's gate tunnelling held its
+output at the target, and vsource went to 650 V. Clamps on the copies' gate and
+source lines remove that solution. The reference also now comes up with the
+bench supply, as the mirrors' currents do; a fixed 0.55 V during a supply ramp
+held vreset above a 0.1 V supply.
+
+On the schematic without wiring, the latch of attempt 1 and the power deck
+stopped with "timestep too small" where amp and sense switch; the power deck
+caps its step at 0.1 ns and the spiking deck its 10 nA run at 0.5 ns. The
+extracted pixel, with its wiring, ran without the caps.

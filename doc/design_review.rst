@@ -10,7 +10,14 @@ redesign of the first stage and the reset pulse that followed was read by one
 more reviewer who had no part in it and saw only the specification and the
 design, and who worked its cases with hand calculation and small ngspice runs
 (cases D1 to D8). Its fixes were read in turn by one more such reviewer (cases
-E1 to E4). The plan was changed as each fix says; no limit was eased.
+E1 to E4). The drawn pixel was then read as built, with its extracted spiking runs
+at tt and ss_cold read spike by spike and a whole CI run (R13 to R16). The new
+timing chain that answers R13 was read before it was drawn by one more reviewer
+who had no part in it and saw only the specification and the design; it ran the
+schematic at five corners (spiking, events, startup, leakage, spread, handshakes
+with mismatch and DC sweeps of the trip) and did not run the extraction, the
+sign-off tool or the trim, drift, cosim and model benches (cases F1 to F6). The
+plan was changed as each fix says; no limit was eased.
 
 The last column names what covers each case. Bench names are those of
 ``signoff/keenspike.toml``; "at five corners" means every corner of the
@@ -262,3 +269,85 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
      - The comment says so; the charge's sigma with the copies is 4.3% over
        eight samples.
      - ``handshakes`` bench (charge over ten samples); spread bench.
+   * - R13
+     - On the extracted pixel at ss_cold and 10 nA, trip to fire took 5.0 ns,
+       fire to the pulse 0.86 ns and the pulse 1.66 ns, against the plan's
+       0.8, 0.3 and 1.2 ns: the regeneration, not the reset, set the dead time.
+     - serious
+     - A trip held at a fixed level by the array's source line, a wide input, a
+       4 um switch, one gate from the C-element to the switch (design notes,
+       timing chain). The row is still missed; its three segments are printed.
+     - spiking bench at five corners, figures ``trip_to_fire_*``,
+       ``fire_to_switch_*`` and ``switch_to_settled_*`` at 10 nA, 200 nA and
+       1 uA; ``signoff/pending``.
+   * - R14
+     - The spiking deck took the trip from a schematic copy of the amplifier, so
+       the sign-off judged rows 1 and 2 on the schematic.
+     - serious
+     - The trip comes from a second pixel in the deck whose node a source ramps;
+       both are the extraction.
+     - the sign-off's own label on dead_time, rate_linearity and
+       amplifier_stability; the agreement with vreset + 0.30 V in the design
+       notes.
+   * - R15
+     - The locked description of the dead time gave the first definition.
+     - minor
+     - The lock was changed; ``signoff/keenspike.limits.toml`` is its copy again.
+     - the sign-off's lock check.
+   * - R16
+     - numpy and pytest were installed by .ci/run alone.
+     - minor
+     - ``make deps`` installs ``requirements.txt``; .ci/run calls it.
+     - .ci/run on a clean clone with an empty HOME.
+   * - F1
+     - The node dipped under the trip as amp fell and crossed it again on the
+       kick; the dead time began at the last crossing and left out the wait at
+       the latch's fold: 0.4 to 0.8 ns printed at 10 nA, 5.3 to 6.5 ns from the
+       first crossing.
+     - serious
+     - The dead time begins at the first crossing after the previous pulse. The
+       latch was removed (attempt 3 in the design notes).
+     - ``tests/test_measure.py`` (first crossing, segments); spiking bench.
+   * - F2
+     - With the drawn amplifier's wiring the dead time missed 3 ns at 1 uA
+       (3.14 ns at ss_hot) and at 200 nA (4.37 ns), which the bench did not
+       measure.
+     - serious
+     - The bench measures 200 nA too and the row's figure is the worst of the
+       three currents. The row stays missed.
+     - spiking bench at five corners; ``signoff/pending``.
+   * - F3
+     - The copy's node stepped down within 0.1 ns once it had fired, and the
+       10 nA run stopped with "timestep too small" at ss_hot and ss_cold.
+     - serious
+     - The step is spread over a few of the copy's pulses, and the sweep is cut
+       at its first fall.
+     - spiking bench at five corners, schematic and extracted.
+   * - F4
+     - startup stopped with "timestep too small" at ss_hot and ff_hot on the
+       schematic, and the servo drove vsource to -0.2 V during the ramp.
+     - serious
+     - The servo's source line is clamped at 0 V and follows a reference that
+       ramps with the supply; the latch that made the switching stiff was
+       removed. The startup bench completes at five corners on the schematic
+       and the extraction without a step cap.
+     - startup bench at five corners.
+   * - F5
+     - vsource carries about 0.7 uA per pixel and the trip moves 1.17 mV per mV
+       on it; 256 pixels on a 475 ohm line fed from one end spread the charge
+       by 16% along the column.
+     - serious (array)
+     - The array feeds vsource like a supply and servoes it at the pixels:
+       resistance to the sense point times pixels under about 7 kohm (README,
+       ports). Not modelled in the benches, which hold one pixel.
+     - README; design notes, the array's source line. No bench.
+   * - F6
+     - The charge drifted 2.1 to 2.7% from 0 to 70 C (row 4: 3%); the 5 um
+       switch stepped the node by -38 to -49 mV, and at ff the 0.28 ns pulse
+       opened the switch before the node had settled.
+     - minor
+     - A 4 um switch, no latch (whose hysteresis moved the trip 2.8 to 3.4 mV
+       over temperature) and a minimum width of about six reset time constants
+       at ss 70 C; the drift bench read 1.74% at tt and 1.55% at ff_hot on the
+       schematic.
+     - drift bench at tt, ss_cold and ff_hot; reset_level bench.

@@ -77,7 +77,7 @@ def spiking():
     vdd = supply()
     sweep = record("spiking_10n.txt", ["v(trip_node)", "v(xtrip.fire)"])
     # The copy's node steps down once it has fired, so the sweep ends at its first fall.
-    falling = np.flatnonzero(np.diff(sweep["v(trip_node)"]) < -0.01)
+    falling = np.flatnonzero(np.diff(sweep["v(trip_node)"]) < 0)
     end = falling[0] + 1 if falling.size else sweep["time"].size
     rising = {name: values[:end] for name, values in sweep.items()}
     trip = measure.trip_voltage(rising["v(trip_node)"], rising["v(xtrip.fire)"], vdd)
@@ -103,16 +103,15 @@ def spiking():
         report(f"overshoot_{label}_mv", overshoot[current] * 1e3)
         margin.append(measure.fire_to_pulse_end(t, data[FIRE], pulse, vdd).min())
 
-        if current in (10e-9, 1e-6):
-            times = measure.dead_times(t, node, pulse, trip, vdd)
-            report(f"dead_time_{label}_ns", times.max() * 1e9)
-            dead[current] = times.max()
+        times = measure.dead_times(t, node, pulse, trip, vdd)
+        report(f"dead_time_{label}_ns", times.max() * 1e9)
+        dead[current] = times.max()
 
-            # Segments of the longest spike: trip to fire, fire to the switch on, the reset.
-            segments = measure.dead_time_segments(t, node, data[FIRE], pulse, trip, vdd)[np.argmax(times)]
-            for name, value in zip(("trip_to_fire", "fire_to_switch", "switch_to_settled"), segments):
-                report(f"{name}_{label}_ns", value * 1e9)
-            report("amplifier_edges_per_spike", measure.edges_per_spike(t, data[FIRE], pulse, vdd))
+        # Segments of the longest spike: trip to fire, fire to the switch on, the reset.
+        segments = measure.dead_time_segments(t, node, data[FIRE], pulse, trip, vdd)[np.argmax(times)]
+        for name, value in zip(("trip_to_fire", "fire_to_switch", "switch_to_settled"), segments):
+            report(f"{name}_{label}_ns", value * 1e9)
+        report("amplifier_edges_per_spike", measure.edges_per_spike(t, data[FIRE], pulse, vdd))
 
     lost = measure.lost_time(period[1e-6], period[10e-9], 1e-6, 10e-9)
     report("dead_time_ns", max(dead.values()) * 1e9)
@@ -130,7 +129,7 @@ def spiking():
 
 # HILLOCK
 
-STAGE_SWING = 0.3  # node swing below the trip, as the reset sets it
+STAGE_SWING = 0.29  # node swing below the trip, as the reset sets it
 TRIP_MARGIN = 0.5e-3  # under the trip, on the branch the node approaches from
 
 

@@ -37,8 +37,9 @@ SOURCES = {
 
 PORTS = [
     ("node", "analog", "sensor electrode and integrating node"),
-    ("vreset", "bias", "reset level, the amplifier's static trip less 0.30 V"),
-    ("vbias_amp", "bias", "PMOS gate from the array's 5 uA mirror, sets the first stage's 2.2 uA"),
+    ("vreset", "bias", "reset level, 0.30 V under the trip level, from a temperature-stable reference"),
+    ("vsource", "bias", "source of the first stage's input, servoed by the array so that the amplifier trips at 0.55 V"),
+    ("vbias_amp", "bias", "PMOS gate from the array's 5 uA mirror, sets the first stage's 2.8 uA"),
     ("vbias_oneshot", "bias", "NMOS gate from the array's 3 uA mirror, starves the one-shot"),
     ("trim0 to trim3", "input", "trim code, static, trim3 is the MSB"),
     ("req", "output", "request, active high, four-phase"),
@@ -301,10 +302,9 @@ Every figure below comes from the whole sign-off (``make signoff`` or ``.ci/run`
 commit {commit}, read from its ``spec/values.csv``, except the trim yield,
 which comes from ``make yield`` (the records in ``doc/trim_yield.csv``). Each
 row names its source: the extracted layout (capacitance only), the schematic,
-the model, the RTL or the routed controller. The sign-off's own table labels
-the spiking bench's rows "on the schematic", because that bench takes the trip
-from a schematic copy of the amplifier held by a source, whose DC trip the
-capacitance-only extraction does not change; the pixel in it is extracted.
+the model, the RTL or the routed controller. The spiking bench takes the trip
+from a second extracted pixel whose node a source ramps at 5 mV/us, and its
+dead time is the worst of 10 nA, 200 nA and 1 uA.
 
 Ports
 -----
@@ -341,8 +341,9 @@ Plots
 
 .. figure:: datasheet_dead_time.png
 
-   Dead time per corner on the extracted layout, from the trip crossing until
-   the reset switch is off and the node is within 10 mV of its line.
+   Dead time per corner on the extracted layout, from the node's first crossing
+   of the trip until the reset switch is off and the node is within 10 mV of
+   its line.
 
 .. figure:: datasheet_charge.png
 

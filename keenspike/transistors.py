@@ -19,7 +19,7 @@ HOLD = "i(vhold)"
 # the largest charge that a mismatch sample gives (95 fC at 200 nA).
 RUNS = {REFERENCE_CURRENT: (0.2e-9, 2.2e-6), HIGH_CURRENT: (0.2e-9, 0.6e-6), 100e-9: (0.2e-9, 3.0e-6)}
 
-# Node held at three levels above vreset over the lower two thirds of its 0.3 V swing.
+# Node held at three levels above vreset over the lower two thirds of its 0.29 V swing.
 # A hold 50 mV under the replica's trip made six of ten mismatch samples fire at ss 27 C.
 LEAKAGE_LEVELS = (0.05, 0.125, 0.2)
 LEAKAGE_STEP = 1e-6

@@ -57,6 +57,8 @@ CENTROID = ("3322",
 
 BLOCK_ORDER = ["xtrim", "xintegrator", "xhillock", "xoneshot", "xhandshake"]
 CORE = "xhillock"  # in its own short rows between the blocks before and after it
+ONESHOT = "xoneshot"  # a core of its own right of CORE, placed along its signal from ONESHOT_INPUT
+ONESHOT_INPUT = "fire"
 
 
 def fail(text):
@@ -340,7 +342,8 @@ def node_tile(trim, others, node):
     if len(sizes) != 1:
         fail(f"the trim units differ in size: {sizes}")
     unit_w, unit_l = sizes.pop()
-    pitch = max(UNIT_PITCH, max(unit_w, unit_l) + 2 * PLATE_MARGIN + PLATE_GAP)
+    # The PCell's TopMetal1 overhangs a unit by 35 nm each side and needs its space to the next unit's.
+    pitch = max(UNIT_PITCH, max(unit_w, unit_l) + 2 * PLATE_MARGIN + PLATE_GAP, max(unit_w, unit_l) + 70 + STRIP)
     size = len(CENTROID)
     for row, text in enumerate(CENTROID):
         for column, bit in enumerate(text):
@@ -352,7 +355,7 @@ def node_tile(trim, others, node):
                 tile.units.append((device, x, y, device.nets[1]))
 
     # Other node capacitors in a column to the right, above the island
-    left = size * pitch
+    left = size * pitch + 200  # the column's strip clears the last units' TopMetal1
     column_width = max([ISLAND + 2000] + [mim_size(device)[0] + 2 * PLATE_MARGIN for device in others])
     centre = left + column_width // 2 // 10 * 10
     y = size * pitch - PLATE_GAP
@@ -481,14 +484,19 @@ NEXT_BUT_ONE = 19  # with one track between them
 BESIDE_GATE = 100  # an outside net's gate one pitch from a column of the core
 STRIP_CAP = 60  # a strip's pad and cut
 GATE_CAP = 170  # a gate's poly bar, pad and cut
+# Beyond this many devices the track search for every trial placement is too slow, so a core is placed by
+# the lengths of its nets alone.
+EXACT_DEVICES = 12
+ONESHOT_SEARCH = 20_000  # visits of the one-shot's track search for each track count: about 2 s in all
 
 
-def core_tracks(nets, spans, lower, upper, rising, falling, weight, leaving=(), limit=400_000):
+def core_tracks(nets, spans, lower, upper, rising, falling, weight, leaving=(), limit=400_000, fixed=None):
     """Tracks of the core's channel that give the least weighted wiring capacitance. lower and upper hold
     (net, x, local y) of the columns from each row, rising and falling the nets whose Metal4 leaves the
     channel upwards or downwards, leaving the (row, x) of gates that leave it on Metal2. A column from the
     NMOS row takes a lower track than any column from the PMOS row that it would meet, and neither ends on
-    the track next to a gate that leaves beside it."""
+    the track next to a gate that leaves beside it. A net in fixed keeps the track given."""
+    fixed = fixed or {}
     reach = WIRE + WIRE_SPACE
     below = {(a, b) for a, xa, _ in lower for b, xb, _ in upper if a != b and abs(xa - xb) < reach}
     lowest = {net for net, x, _ in upper for row, at in leaving if row == "N" and abs(x - at) < reach}
@@ -564,6 +572,8 @@ def core_tracks(nets, spans, lower, upper, rising, falling, weight, leaving=(), 
                     continue
                 if (net in lowest and index == 0) or (net in highest and index == count - 1):
                     continue
+                if fixed.get(net, index) != index:
+                    continue
                 if any(other_index == index and (min(net, other), max(net, other)) in crossing
                        for other, other_index in chosen.items()):
                     continue
@@ -610,15 +620,33 @@ def signal_ranks(devices, start, rails):
     return rank
 
 
-def place_core(devices, nrow, prow, node, rails, outside, weight, start):
-    """The core's devices along its signal from the node. Two devices of one row at one step of the signal,
-    or alone on a net, share that diffusion; an inverter's two devices stand one above the other; each
-    device or group is turned and spaced for the shortest wiring."""
-    entries = [device for device in devices if node in device.nets]
-    if len(entries) != 1 or entries[0].nets[1] != node or not entries[0].model.endswith("nmos"):
-        fail(f"the core is drawn for the node on one NMOS gate, not on {[device.name for device in entries]}")
-    entry = entries[0]
-    rank = signal_ranks(devices, node, rails)
+def crossed(lower, upper):
+    """Whether the columns of a core cross in a cycle: each column from the NMOS row has to end below
+    every column from the PMOS row that it would meet."""
+    reach = WIRE + WIRE_SPACE
+    below = {(a, b) for a, xa, _ in lower for b, xb, _ in upper if a != b and abs(xa - xb) < reach}
+    left = {net for pair in below for net in pair}
+    while left:
+        bottom = {a for a in left if not any(b == a and c in left for c, b in below)}
+        if not bottom:
+            return True
+        left -= bottom
+    return False
+
+
+def place_core(devices, nrow, prow, node, rails, outside, weight, start, signal=None, leaving=None):
+    """The core's devices along its signal from the node, or from the net signal. Two devices of one row at
+    one step of the signal, or alone on a net, share that diffusion; an inverter's two devices stand one above
+    the other; each device or group is turned and spaced for the shortest wiring. Gates on the nets in
+    leaving, by default those from outside, leave the core's channel."""
+    leaving = outside - rails if leaving is None else leaving
+    entry = None
+    if signal is None:
+        entries = [device for device in devices if node in device.nets]
+        if len(entries) != 1 or entries[0].nets[1] != node or not entries[0].model.endswith("nmos"):
+            fail(f"the core is drawn for the node on one NMOS gate, not on {[device.name for device in entries]}")
+        entry = entries[0]
+    rank = signal_ranks(devices, signal or node, rails)
 
     def row_of(device):
         return nrow if device.model.endswith("nmos") else prow
@@ -646,7 +674,7 @@ def place_core(devices, nrow, prow, node, rails, outside, weight, start):
 
     # Shared diffusions and inverters
     groups, grouped = [], {id(entry)}
-    for device in ordered[1:]:
+    for device in ordered:
         if id(device) in grouped:
             continue
         partner = None
@@ -682,8 +710,10 @@ def place_core(devices, nrow, prow, node, rails, outside, weight, start):
             options.append([(swap, gate_left, pad) for swap in (False, True) for gate_left in (False, True) for pad in pads])
 
     def build(choice, nrow, prow):
-        nrow.cursor, prow.cursor = start, start + NODE_CLEARANCE
-        nrow.add(entry, nrow.facing(entry, {node} | outputs(entry), True), True, gap=GATE_GAP)
+        nrow.cursor, prow.cursor = start, start + (NODE_CLEARANCE if entry else 0)
+        if entry:
+            # The source faces the node's gate: the output beside the node's column would couple to it in Miller.
+            nrow.add(entry, nrow.facing(entry, {node, entry.nets[0]}, True), True, gap=GATE_GAP)
         for (device, partner), option in zip(groups, choice):
             row = nrow if device.model.endswith("nmos") else prow
             if partner and partner[0] == "chain":
@@ -707,18 +737,21 @@ def place_core(devices, nrow, prow, node, rails, outside, weight, start):
         trial = (Row(nrow.model, nrow.rail), Row(prow.model, prow.rail))
         build(choice, *trial)
         gates = [("N" if row is trial[0] else "P", net, x) for row in trial for net, x, local, _ in row.columns
-                 if local == GATE_Y and net in outside and net not in rails | {node}]
+                 if local == GATE_Y and net in leaving - {node}]
         lower = [(net, x, local) for net, x, local, _ in trial[0].columns if net != node
-                 and not (local == GATE_Y and net in outside and net not in rails)]
+                 and not (local == GATE_Y and net in leaving)]
         upper = [(net, x, local) for net, x, local, _ in trial[1].columns
-                 if not (local == GATE_Y and net in outside and net not in rails)]
+                 if not (local == GATE_Y and net in leaving)]
         xs = {}
         for net, x, _ in lower + upper:
             xs.setdefault(net, []).append(x)
         spans = {net: (min(at) - ENDCAP, max(max(at) + ENDCAP, min(at) - ENDCAP + 800)) for net, at in xs.items()}
+        if len(devices) > EXACT_DEVICES:
+            return sum((high - low) * (weight(net) or 0.1) for net, (low, high) in spans.items()) / 1000 \
+                + 10**9 * crossed(lower, upper)
         rising = {net for net in xs if net in outside and net not in rails} | ({prow.rail} & set(xs))
-        leaving = [(side, x) for side, _, x in gates]
-        _, _, each = core_tracks(sorted(xs), spans, lower, upper, rising, {nrow.rail} & set(xs), weight, leaving)
+        exits = [(side, x) for side, _, x in gates]
+        _, _, each = core_tracks(sorted(xs), spans, lower, upper, rising, {nrow.rail} & set(xs), weight, exits)
         for net, x, local in lower + upper:
             each[net] += (GATE_CAP if local == GATE_Y else STRIP_CAP)
         for net, (low, high) in spans.items():
@@ -810,6 +843,19 @@ def main():
         """Share of a net's wiring in the core's figure of merit: its own nets count most."""
         return 0 if net in rails else 1 if net not in outside else 0.4 if net in driven else 0.1
 
+    # The one-shot's core: its gates stay in its own channel, and its nets from outside rise from there.
+    oneshot_row = Row("sg13_lv_pmos", supply)
+    oneshot = [device for device in transistors if device.block == ONESHOT]
+    if ONESHOT not in after or {device.model for device in oneshot} != set(bodies):
+        fail(f"the one-shot {ONESHOT} is drawn as a core after {CORE}, with both kinds of transistor")
+    oneshot_outside = set(ports) | {net for device in devices if device.block != ONESHOT for net in device.nets}
+    oneshot_driven = {net for device in oneshot for net in (device.nets[0], device.nets[2])} & oneshot_outside - rails
+
+    def oneshot_weight(net):
+        return 0 if net in rails else 1 if net not in oneshot_outside else 0.4 if net in oneshot_driven else 0.1
+
+    after = [block for block in after if block != ONESHOT]
+
     # CAPACITORS
     trim = [device for device in capacitors if device.block == "xtrim"]
     feedback = [device for device in capacitors if device.block == CORE]
@@ -818,7 +864,8 @@ def main():
     others = [device for device in capacitors if device.block not in ("xtrim", CORE)]
     array = node_tile(trim, [device for device in others if device.nets[0] == node], node)
     plates = plate_tile(feedback) if feedback else None
-    solos = [solo_tile(device) for device in others if device.nets[0] != node]
+    solos = [solo_tile(device) for device in others if device.nets[0] != node and device.block != ONESHOT]
+    oneshot_solos = [solo_tile(device) for device in others if device.nets[0] != node and device.block == ONESHOT]
 
     # PLACEMENT
     # Blocks before the core, under the node tile
@@ -828,9 +875,15 @@ def main():
     place_blocks(rows, before, transistors, node, left_end - natural + FIRST_DEVICE, gate_left=True, under=under_nets)
     entry = place_core(core, rows["N"], core_row, node, rails, outside, weight, left_end + GUTTER)
     core_right = max(rows["N"].cursor, core_row.cursor)
-    right_start = core_right + GUTTER + len(under_nets) * COLUMN
-    if any(node in device.nets for device in transistors if device.block in after):
+    middle = core_right + GUTTER + len(under_nets) * COLUMN
+    if any(node in device.nets for device in transistors if device.block in after + [ONESHOT]):
         fail(f"the node reaches a block after {CORE}, where it has no shielded track")
+    place_core(oneshot, rows["N"], oneshot_row, node, rails, oneshot_outside, oneshot_weight, middle + COLUMN,
+               signal=ONESHOT_INPUT, leaving=set())
+    oneshot_right = max(rows["N"].cursor, oneshot_row.cursor)
+    right_start = oneshot_right + GUTTER
+    oneshot_shelves = pack(oneshot_solos, middle, right_start)
+    right_start = max([right_start] + [tile.x + tile.width + TILE_MARGIN for tile in oneshot_solos])
     place_blocks(rows, after, transistors, node, right_start, first=driven)
     width = max(row.cursor for row in rows.values()) + 1000
     shelves = pack(solos, right_start, width)
@@ -841,16 +894,17 @@ def main():
         if plates.x < left_end + TILE_MARGIN:
             fail("the core's capacitors are wider than the core")
 
+    # Regions: L before the core, W the core, V the one-shot, R after it
     def region(x):
-        return "L" if x < left_end else "R" if x >= right_start else "W"
+        return "L" if x < left_end else "R" if x >= right_start else "W" if x < middle else "V"
 
-    limits = {"L": (0, left_end), "W": (left_end, right_start), "R": (right_start, width)}
+    limits = {"L": (0, left_end), "W": (left_end, middle), "V": (middle, right_start), "R": (right_start, width)}
 
     # ROUTING PLAN
     # points[part][net]: x of every cut onto the net's tracks in part NL or NR (by the NMOS row, before
     # and after the core), P (by the PMOS row, and over the core), C (the core's own channel) or B (under
-    # the core's NMOS row).
-    points = {part: {} for part in ("NL", "NR", "P", "C", "B")}
+    # the core's NMOS row). T is the one-shot's own channel.
+    points = {part: {} for part in ("NL", "NR", "P", "C", "B", "T")}
 
     def add(part, net, x):
         points[part].setdefault(net, set()).add(x)
@@ -858,7 +912,8 @@ def main():
     rising = []  # gates in the core's PMOS row that rise to the tracks over the core
     falling = []  # gates in the core's NMOS row that fall to the tracks under it
     # A net the core drives reaches the first gates of the NMOS row after it along the core's channel.
-    after_core = [(net, x) for net, x, _, device in rows["N"].columns if device.block != CORE and x >= right_start]
+    after_core = [(net, x) for net, x, _, device in rows["N"].columns
+                  if device.block not in (CORE, ONESHOT) and x >= right_start]
     edge = min([x for net, x in after_core if net not in driven], default=math.inf)
     joined = {(net, x) for net, x in after_core if net in driven and x < edge}
     # So does a net that runs under the core reach the last gate before it.
@@ -875,6 +930,8 @@ def main():
             add("B", net, x)
         elif device.block == CORE or (net, x) in joined:
             add("C", net, x)
+        elif device.block == ONESHOT:
+            add("T", net, x)
         else:
             add("N" + region(x), net, x)
     for net, x, local, device in core_row.columns:
@@ -883,6 +940,8 @@ def main():
             add("P", net, x)
         else:
             add("C", net, x)
+    for net, x, _, _ in oneshot_row.columns:
+        add("T", net, x)
     for net, x, _, _ in rows["P"].columns:
         add("P", net, x)
     gate_x = next(x for net, x, _, device in rows["N"].columns if device is entry and net == node)
@@ -897,12 +956,15 @@ def main():
         where = region(x)
         if where == "W":
             return "P"
+        if where == "V":
+            return "T" if net in points["T"] else "P"
         return "N" + where if net in points["N" + where] or net not in points["P"] else "P"
 
     # Capacitor plates drop on Metal4 to their track, or to the rail
     columns = Columns()
     drops = []  # (net, x, tile, y in the tile, part or None for the rail)
-    placed = [(array, "L")] + [(tile, "R") for tile in solos] + ([(plates, "W")] if plates else [])
+    placed = [(array, "L")] + [(tile, "R") for tile in solos] + [(tile, "V") for tile in oneshot_solos] + \
+        ([(plates, "W")] if plates else [])
     for tile, where in placed:
         for device, x, y, bottom in tile.units:
             w, l = mim_size(device)
@@ -925,6 +987,8 @@ def main():
             add(part, net, x)
 
     # Jogs and bridges
+    # A net of both cores' channels runs straight from the one to the other on one track.
+    through = set(points["C"]) & set(points["T"]) - rails
     linked = sorted({net for nets in points.values() for net in nets} - rails - {node})
     linked = [net for net in linked if sum(net in nets for nets in points.values()) > 1]
     jogs, bridges = [], []
@@ -935,7 +999,13 @@ def main():
             jogs.append((net, "C", "P", x))
             add("C", net, x)
             add("P", net, x)
-        if net in points["B"] and net in points["NR"]:
+        if net in points["T"] and net not in through:
+            xs = points["T"][net]
+            x = columns.take(min(xs) - COLUMN, max(xs) + COLUMN, sum(xs) // len(xs), widen=COLUMN, limit=limits["V"])
+            jogs.append((net, "T", "P", x))
+            add("T", net, x)
+            add("P", net, x)
+        if net in points["B"] and net in points["NR"] and net not in points["P"]:
             # Under the core, to the next block
             first = min(points["NR"][net])
             x = columns.take(first - 1000, first + 1000, first, widen=1000, limit=limits["R"])
@@ -944,7 +1014,7 @@ def main():
             add("NR", net, x)
         elif net in points["B"]:
             # Up beside the core
-            x = columns.take(core_right + 300, right_start - 300, core_right, limit=limits["W"])
+            x = columns.take(core_right + 300, middle - 300, core_right, limit=limits["W"])
             jogs.append((net, "B", "P", x))
             add("B", net, x)
             add("P", net, x)
@@ -973,7 +1043,7 @@ def main():
     for part in points:
         for net in sorted(rails & set(points[part])):
             xs = points[part][net]
-            where = "W" if part == "C" else part[1] if part[0] == "N" else region(min(xs))
+            where = {"C": "W", "T": "V"}.get(part) or (part[1] if part[0] == "N" else region(min(xs)))
             keep_out = node_spans() + ([(x, x) for _, x in rising] if part == "C" else [])
             x = columns.take(min(xs) - 1000, max(xs) + 1000, (min(xs) + max(xs)) // 2, keep_out=keep_out, widen=1000,
                              limit=limits[where])
@@ -1033,6 +1103,20 @@ def main():
     tracks.update({("C", net): [i] for net, i in index.items()})
     counts["C"] = max(index.values(), default=-1) + 1
 
+    # One-shot channel
+    oneshot_lower = [(net, x, local) for net, x, local, device in rows["N"].columns if device.block == ONESHOT]
+    oneshot_upper = [(net, x, local) for net, x, local, _ in oneshot_row.columns]
+    rising_nets = {net for net, part, _, _ in jogs if part == "T"} | \
+        {net for part, net, _ in taps if (part, net) == ("T", supply)}
+    falling_nets = {net for part, net, _ in taps if (part, net) == ("T", ground)}
+    for net in through:
+        spans[("T", net)] = (spans[("C", net)][0], spans[("T", net)][1])
+    _, index, _ = core_tracks(sorted(points["T"]), {net: spans[("T", net)] for net in points["T"]}, oneshot_lower,
+                              oneshot_upper, rising_nets, falling_nets, oneshot_weight, limit=ONESHOT_SEARCH,
+                              fixed={net: tracks[("C", net)][0] for net in through})
+    tracks.update({("T", net): [i] for net, i in index.items()})
+    counts["T"] = max(index.values(), default=-1) + 1
+
     # Heights
     rows["N"].base = RAIL + RAIL_GAP + rows["N"].depth
     under = rows["N"].base - max(rows["N"].layout(device)[1].height() for device in core if device.model.endswith("nmos")) \
@@ -1040,7 +1124,8 @@ def main():
     if counts["B"] and under - (counts["B"] - 1) * TRACK < RAIL + UNDER_GAP:
         fail("the tracks under the core's NMOS row do not fit above the rail")
     core_row.base = rows["N"].base + 2 * CORE_GAP + (counts["C"] - 1) * CORE_TRACK
-    core_top = core_row.base + core_row.depth + RAIL_GAP + RAIL
+    oneshot_row.base = rows["N"].base + 2 * CORE_GAP + (counts["T"] - 1) * CORE_TRACK
+    core_top = max(row.base + row.depth + RAIL_GAP + RAIL for row in (core_row, oneshot_row))
     over = max((i for key, indices in tracks.items() if key[0] == "P" and crossing(key) for i in indices), default=0)
     # The core's capacitors sit between the PMOS row's line and the top edge, lowering its tracks if need be.
     above = rows["P"].depth + RAIL_GAP + RAIL
@@ -1052,7 +1137,7 @@ def main():
     def track_y(part, index):
         if part == "B":
             return under - index * TRACK
-        if part == "C":
+        if part in ("C", "T"):
             return rows["N"].base + CORE_GAP + index * CORE_TRACK
         if part == "P":
             return rows["P"].base - top_gap - index * TRACK
@@ -1064,20 +1149,24 @@ def main():
     def rail_y(part, net):
         if part == "C" and net == supply:
             return core_row.rail_y()
+        if part == "T" and net == supply:
+            return oneshot_row.rail_y()
         return rows["N" if net == ground else "P"].rail_y()
 
     # DRAWING
     core_left = core_row.first - 600
     rows["N"].draw(0, width)
     rows["P"].draw(0, width)
-    core_row.draw(core_left, core_right, labelled=False)
+    oneshot_left = oneshot_row.first - 600
+    for row, left, right in ((core_row, core_left, core_right), (oneshot_row, oneshot_left, oneshot_right)):
+        row.draw(left, right, labelled=False)
 
-    # Core rail straps and well
-    low = core_row.y(-(core_row.depth + RAIL_GAP))
-    high = rows["P"].y(-(rows["P"].depth + RAIL_GAP))
-    for x in (core_left, core_right - RAIL):
-        rect(METAL1, x, low, x + RAIL, high)
-    rect(NWELL, core_left - 300, core_row.y(-(core_row.depth + RAIL_GAP + RAIL + 600)), core_right + 300, rows["P"].y(600))
+        # Core rail straps and well
+        low = row.y(-(row.depth + RAIL_GAP))
+        high = rows["P"].y(-(rows["P"].depth + RAIL_GAP))
+        for x in (left, right - RAIL):
+            rect(METAL1, x, low, x + RAIL, high)
+        rect(NWELL, left - 300, row.y(-(row.depth + RAIL_GAP + RAIL + 600)), right + 300, rows["P"].y(600))
 
     def cut(layer, x, y):
         square(layer, x, y, CUT)
@@ -1095,6 +1184,18 @@ def main():
         rect(METAL3, x - WIRE // 2, y - 375, x + WIRE // 2, y + 375)
         cut(VIA3, x, y)
         return y
+
+    # Metal3 spacing between the tracks of all parts
+    # A track of the core's channel can begin within a spacing of where the node's own tracks end in the core.
+    boxes = []
+    for (part, net), indices in tracks.items():
+        low, high = spans[(part, net)]
+        boxes += [(net, db.Box(low, track_y(part, index) - WIRE // 2, high, track_y(part, index) + WIRE // 2))
+                  for index in indices]
+    for number, (net, box) in enumerate(boxes):
+        for other, near in boxes[number + 1:]:
+            if net != other and box.enlarged(WIRE_SPACE, WIRE_SPACE).overlaps(near):
+                fail(f"the Metal3 tracks of {net} and {other} are closer than {WIRE_SPACE} nm near {box.center()}")
 
     # Tracks on Metal3, a label on one track of each port
     labelled = set(rails)
@@ -1121,7 +1222,7 @@ def main():
     for net, x, local, device in rows["N"].columns:
         start = rows["N"].y(local)
         part = "NL" if net == node else "C" if device.block == CORE or (net, x) in joined else "N" + region(x)
-        if part != "C" and (net, x) not in falling:
+        if part != "C" and device.block != ONESHOT and (net, x) not in falling:
             end = nearest(part, net, start)
             vertical(METAL2, x, start, end)
             cut(VIA2, x, end)
@@ -1143,17 +1244,19 @@ def main():
 
     # Core columns: a short one grows towards its row, clear of the columns from the other row
     ends = {}
-    for row, (net, x, local) in [(rows["N"], column) for column in lower] + [(core_row, column) for column in upper]:
-        start, end = row.y(local), track_y("C", tracks[("C", net)][0])
+    for part, row, (net, x, local) in [("C", rows["N"], column) for column in lower] + \
+            [("C", core_row, column) for column in upper] + [("T", rows["N"], column) for column in oneshot_lower] + \
+            [("T", oneshot_row, column) for column in oneshot_upper]:
+        start, end = row.y(local), track_y(part, tracks[(part, net)][0])
         toward = 1 if end > start else -1
         far, near = end + toward * ENDCAP, start - toward * ENDCAP
         if abs(far - near) < 800:
             near = far - toward * 800
         rect(METAL2, x - WIRE // 2, min(near, far), x + WIRE // 2, max(near, far))
-        ends.setdefault((net, end), []).append(x)
+        ends.setdefault((part, net, end), []).append(x)
 
     # One cut where a net's columns meet
-    for (net, y), xs in ends.items():
+    for (_, net, y), xs in ends.items():
         xs.sort()
         for a, b in zip(xs, xs[1:]):
             if b - a < reach:
@@ -1178,10 +1281,10 @@ def main():
             cut(VIA3, x, y)
 
     # Capacitors
-    shelf_bottom = [sum(shelves[:index]) for index in range(len(shelves))]
-    offset = max(0, (height - sum(shelves)) // 2)
-    for tile in solos:
-        tile.y = offset + shelf_bottom[tile.shelf] + TILE_MARGIN
+    for tiles, heights in ((solos, shelves), (oneshot_solos, oneshot_shelves)):
+        offset = max(0, (height - sum(heights)) // 2)
+        for tile in tiles:
+            tile.y = offset + sum(heights[:tile.shelf]) + TILE_MARGIN
     array.y = max(TILE_MARGIN, height - TILE_MARGIN - array.height)
     if plates:
         plates.y = height - TILE_MARGIN - plates.height
