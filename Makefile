@@ -21,7 +21,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # SIGN-OFF
-signoff: cosim model layout
+signoff: deps cosim model layout
 	mkdir -p build/signoff
 	git describe --always --dirty > build/signoff/commit
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
@@ -31,7 +31,7 @@ sim: cosim model layout
 	$(SIGNOFF) sim signoff/keenspike.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
-test: cosim model
+test: deps cosim model
 	$(PYTHON) -m pytest -q tests
 
 # CO-SIMULATION

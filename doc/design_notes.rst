@@ -539,6 +539,14 @@ switch on to settled) in ns:
      - 3.90 (2.95, 0.27, 0.68)
      - 2.99 (2.07, 0.25, 0.68)
 
+As built, on the extracted pixel in the whole sign-off of commit e58e0c3, the
+same figures at ss_cold are 5.12 (3.37, 0.31, 1.44) at 10 nA, 4.56 (2.82, 0.30,
+1.44) at 200 nA and 3.70 (1.98, 0.27, 1.44) at 1 uA, and the worst at each corner
+is 3.68 ns at tt, 5.12 ns at ss_cold, 4.64 ns at ss_hot, 3.02 ns at ff_cold and
+3.11 ns at ff_hot. The first cut of the drawn one-shot on the shared channel
+gave 6.75 ns at ss_cold (own run): its width ramp carried 8.6 fF of wiring and
+the pulse lasted 3 ns.
+
 The latch of attempt 1 switched amp and sense on their own small nets before fire
 moved, but its hysteresis put the static trip 1.8 to 11.5 mV under the replica's
 over the corners, and at slow inputs the node waits at the fold, where the latch's
@@ -638,6 +646,77 @@ bench supply, as the mirrors' currents do; a fixed 0.55 V during a supply ramp
 held vreset above a 0.1 V supply.
 
 On the schematic without wiring, the latch of attempt 1 and the power deck
-stopped with "timestep too small" where amp and sense switch; the power deck
-caps its step at 0.1 ns and the spiking deck its 10 nA run at 0.5 ns. The
-extracted pixel, with its wiring, ran without the caps.
+stopped with "timestep too small" where amp and sense switch, and so did the
+extracted pixel at ff_cold in the spiking deck's 10 nA run (at 5.0 us, a spike)
+and at tt in the co-simulation (at 42 us). In a cut-down copy of the ff_cold deck
+a 0.2 ns step cap or rshunt=1e12 let the run through and maxord=2 did not; in the
+co-simulation a 0.5 ns cap did and rshunt did not. The power deck caps its step
+at 0.1 ns, the 10 nA runs of the spiking and events decks at 0.2 ns, and the
+co-simulation at 0.5 ns; no run in the sign-off depends on rshunt.
+
+What bounds the chain at ss_cold
+--------------------------------
+
+At its trip at ss_cold (own DC operating point of the schematic hillock, node at
+the static trip), the first stage carries 2.5 uA with a gm of 43 uS and an output
+conductance of 3.6 uS, a gain of 12. Its output amp carries about 3.6 fF: 1.4 fF
+of drawn wiring, the input's drain and overlap, and the sense device's gate with
+its Miller part. That is a time constant of about 1.0 ns, and gm over the load is
+12 Grad/s. The sense stage carries 7.8 uA at the trip (gm 55 uS, 7.2 uS out, a
+gain of 8) into about 3.6 fF, about 0.5 ns. A node that crosses the trip slowly
+finds both stages about 1.5 ns behind their static levels, and the feedback
+capacitor's loop then regenerates from a small start through the same two poles
+and the buffers (fire carries about 13 fF: the 6 fF capacitor, 4 fF of wiring
+and the one-shot's gates). The extracted runs give 2.7 to 3.4 ns from the trip
+to fire at ss_cold at 10 nA and 200 nA.
+
+A budget of 1.2 ns from trip to fire needs both time constants and the
+regeneration about three times faster. At the same loads and gains that means
+three times the gm in each stage, about three times the current in weak
+inversion. The first stage alone spends 0.78 uW of the 1.98 uW at 100 nA and tt
+(its input conducts over the last 100 mV or so of every ramp, and that share
+grows with its current), and the sense stage 0.42 uW, so tripling both would
+spend more than the 2 uW of row 6 on these two stages alone. Lower loads buy
+less: amp's 1.4 fF of wiring is already under half of its load, and the gates
+that make up the rest set the gains. The latch of attempt 1, which regenerates
+on small nets, waits at its fold at slow inputs, and the fold is the static
+trip. We see no sizing of this topology that meets 3 ns at ss_cold within rows
+5 and 6; a trip comparator that is biased only while the node is near its trip,
+or a pixel with more than 2 uW, would be the next step.
+
+Drawn one-shot core
+-------------------
+
+The one-shot is now drawn as a compact core beside the amplifier's, in short rows
+with a channel of its own, its devices along its signal from fire (C-element
+stacks, reset driver, pulse_b inverter, then the width and refractory timers with
+their starved devices) and its two small MIMs over its left end. A first try that
+put both cores on one row and one channel needed eight or nine tracks, lengthened
+every amplifier column (amp 1.81 fF) and took over 11 minutes to route, so each
+core now has its own track search. Extracted wiring, before and after: state_b
+11.9 and 5.7 fF, width_pending 7.6 and 5.0 fF, ready 8.8 and 5.9 fF, width_ramp
+8.6 and 4.5 fF, pulse 24.0 and 17.2 fF, pulse_b 14.0 and 8.2 fF; amp fell from
+1.55 to 1.36 fF once the input's source, not its drain, faced the node's gate
+column. ``signoff/pixel_layout.toml`` holds each of the one-shot's nets under a
+limit a little above these. The feedback nets ready and width_pending must run
+the length of the core in signal order; a folded core would shorten them.
+
+The 2.25 um trim units overhang their TopMetal1 by 35 nm on each side, so the
+array's pitch now keeps the TopMetal1 space between units, and the column of the
+other node capacitors stands 0.2 um further out. A 1.6 um feedback capacitor left
+a TopMetal1 sliver under the minimum width where its strip ends, so it stays at
+2 um (6 fF).
+
+Charge, trim step and power
+---------------------------
+
+The node at code 8 is larger than before (the 1 um input's gate, the 4 um
+switch), which raised the charge at code 8 to 67.5 fC at tt against the 66 fC of
+the typical row, and lowered the fitted trim step at ff_hot to 2.79% against the
+project's 3% (whole sign-off of the first drawing, own run). A swing of 0.26 V with
+2.45 um units met both but raised the power at 100 nA to 2.10 uW: at 100 nA the
+amplifier's energy per spike grows with the node's capacitance, the spike rate
+with a smaller charge, so the power goes as one over the swing. As built, the
+swing is 0.29 V, the units 2.25 um and the feedback capacitor 6 fF: 64.9 fC and
+1.98 uW at tt, and a step of 3.10% at ff_hot. All three sit within 2% of their
+limits.

@@ -88,8 +88,9 @@ def cosim():
 
     # The run stops once done is high. The trim lines switch on the same clock edge
     # through the same bridges, so at the last sample they are as far past vdd/2 as done.
-    # Keep the 1 ns step cap: with a larger cap runs stopped with "timestep too small".
-    control = [f"stop when v(done) > {0.9 * vdd:g}", "tran 1n 110u",
+    # A 0.5 ns step cap: with 1 ns the drawn pixel of the fixed trip stopped with
+    # "timestep too small" at 42 us, and with larger caps earlier pixels did too.
+    control = [f"stop when v(done) > {0.9 * vdd:g}", "tran 1n 110u 0 0.5n",
                "wrdata cosim.txt v(done) v(trim0) v(trim1) v(trim2) v(trim3)"]
     text = deck("cosim: trim controller against the transistor pixel", body, "\n".join(control),
                 current=0, static_code=False)

@@ -17,48 +17,48 @@ keenspike is the pixel front end of a direct-electron detector for 4D-STEM, in I
 ```
 The first stage is a wide input NMOS against a PMOS current source that copies the array's mirror, so it carries 2.8 uA at its trip at every corner. The input's source is the array's line vsource, which the array servoes so that the stage trips at a node level of 0.55 V at every corner; the node resets to 0.25 V. A sense stage and two inverters drive the 6 fF feedback capacitor. The pulse resets the node, pulls the first stage's output up and resets the sense node, so the feedback capacitor's down kick lands while the switch is on. One inverter drives the reset switch from the one-shot's C-element, and the pulse lasts at least its starved minimum width, about six time constants of the node's reset at ss 70 C, and never ends while fire is high.
 
-![Layout of the pixel, 76 x 18 um](doc/pixel_layout.png)
+![Layout of the pixel, 75 x 19 um](doc/pixel_layout.png)
 
-The layout (drawn by `layout/pixel.py` with the kit's PCells) has the transistors in two rows with the amplifier as a compact core in the middle, the trim bank's 15 units and a dummy as a 4x4 common centroid over the trim switches and integrator, and the other MIM capacitors over the rest. The node runs on its own track between grounded tracks.
+The layout (drawn by `layout/pixel.py` with the kit's PCells) has the transistors in two rows with the amplifier and the one-shot as compact cores in the middle, each in short rows with a local channel of its own, the trim bank's 15 units and a dummy as a 4x4 common centroid over the trim switches and integrator, and the other MIM capacitors over the rest. The node runs on its own track between grounded tracks.
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the clean-clone `.ci/run` of commit 8aa8601 (18.9 minutes on 8 cores), on the extracted layout (capacitance only) unless the row says otherwise; the datasheet is made from that run. It ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending), caught all four planted faults, and ended SIGNOFF PASS for `signoff/pixel_layout.toml`. The whole `make signoff` of 8a0678e and the clean-clone runs of aec3209 gave the same value for every row at every corner.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the clean-clone `.ci/run` of commit CIRUN, on the extracted layout (capacitance only) unless the row says otherwise; the datasheet is made from that run. It ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending), caught all four planted faults, and ended SIGNOFF PASS for `signoff/pixel_layout.toml`.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Charge per event at 100 nA, code 8 (fires_typical) | 54 to 66 fC | 63.0 fC | tt | extracted | met |
+| Charge per event at 100 nA, code 8 (fires_typical) | 54 to 66 fC | 64.9 fC | tt | extracted | met |
 | Handshakes per node reset at 10 nA, 100 nA and 1 uA | exactly 1 | 1 | every corner | extracted | met |
 | Handshakes per node reset, ten mismatch samples | exactly 1 | 1 | tt | extracted | met |
-| Amplifier edges per spike at 10 nA and 1 uA | exactly 2 | 2 | every corner | extracted | met |
-| First-stage current at the trip (2.2 uA design) | 1.76 to 2.64 uA | 1.78 to 2.37 uA | ss_cold to ff_cold | schematic | met |
-| First event after the supply ramp | at most 1 us | 0.58 us | ff_cold | extracted | met |
-| 1. Dead time | at most 3 ns | 7.45 ns (4.73 ns at tt) | ss_cold | extracted | open, missed at every corner |
-| 2. Rate at 1 uA over 100 times the rate at 10 nA | 0.92 to 1.08 | 0.9224 | ss_hot | extracted | met |
-| 3. Trimmed charge per spike, ten samples a corner | 58.2 to 61.8 fC | 58.91 to 61.13 fC | tt, ss_cold, ff_hot | extracted, code from the model | met |
+| Amplifier edges per spike at 10 nA, 200 nA and 1 uA | exactly 2 | 2 | every corner | extracted | met |
+| First-stage current just under the trip (2.8 uA design) | 2.24 to 3.36 uA | 2.50 to 2.98 uA | ss_cold to ff_cold | schematic | met |
+| First event after the supply ramp | at most 1 us | 0.65 us | ss_hot | extracted | met |
+| 1. Dead time, worst of 10 nA, 200 nA and 1 uA | at most 3 ns | 5.12 ns (3.68 ns at tt) | ss_cold | extracted | open, missed at every corner |
+| 2. Rate at 1 uA over 100 times the rate at 10 nA | 0.92 to 1.08 | 0.949 | ss_hot | extracted | met |
+| 3. Trimmed charge per spike, ten samples a corner | 58.2 to 61.8 fC | 58.85 to 61.07 fC | tt, ss_cold, ff_hot | extracted, code from the model | met |
 | 3. Controller's code less the model's | -1 to 1 | 0 | tt | extracted and RTL | met |
-| 4. Drift of the trimmed charge, 0 to 70 C | at most 3% | 0.40% | ff_hot | extracted, code from the model | met |
-| 5. Node leakage with no input | at most 100 pA | 83.9 pA | ff_hot | extracted | met |
-| 6. Supply power at 100 nA | at most 2 uW | 1.89 uW | tt | extracted | met |
-| 7. Model rate at 100 nA against the transistors | within 3% | -0.14% | ss_hot | model against extracted | met |
-| Mean trim step over the charge at code 8 | 3 to 5% | 3.01% | ff_hot | model fit | met |
-| Trim groups against their binary weights | at most 15% | 5.9% | ff_cold | model fit | met |
+| 4. Drift of the trimmed charge, 0 to 70 C | at most 3% | 0.09% | ss_cold | extracted, code from the model | met |
+| 5. Node leakage with no input | at most 100 pA | 6.4 pA | ff_hot | extracted | met |
+| 6. Supply power at 100 nA | at most 2 uW | 1.98 uW | tt | extracted | met |
+| 7. Model rate at 100 nA against the transistors | within 3% | -0.10% | ss_hot | model against extracted | met |
+| Mean trim step over the charge at code 8 | 3 to 5% | 3.10% | ff_hot | model fit | met |
+| Trim groups against their binary weights | at most 15% | 5.8% | ff_cold | model fit | met |
 | Controller's bench and reset test | no failure, 100 checks | 0 of 326 | | RTL | met |
 | Controller's flow at 50 MHz, slow and fast, 5% derate | no negative slack, no violation | setup 4.51 ns, hold 0.073 ns, 0 violations | | routed controller | met |
-| (a) Dead time, stretch | at most 2 ns | 7.45 ns | ss_cold | extracted | missed |
-| (b) Charge spread before trim, stretch | sigma/mean at most 3% | 9.3% over 30 samples | tt | extracted | missed |
+| (a) Dead time, stretch | at most 2 ns | 5.12 ns | ss_cold | extracted | missed |
+| (b) Charge spread before trim, stretch | sigma/mean at most 3% | 3.1% over 30 samples | tt | extracted | missed |
 
-The sign-off's own table labels the spiking bench's rows (dead time, rate ratio, amplifier edges) "on the schematic": that bench takes the trip from a schematic copy of the amplifier held by a source, whose DC trip a capacitance-only extraction leaves unchanged, while the pixel in it is the Magic extraction of `build/layout/pixel.gds`. The other pixel decks include only the top level, so the sign-off reads them as the extracted pixel; before commit aec3209 they also included the block schematics (unused by the flat extracted pixel) and carried the label too. The first-stage current comes from the hillock block bench on the schematic.
+The dead time runs from the node's first rising crossing of the static trip, taken in the same deck from a second extracted pixel whose node a source ramps at 5 mV/us; at ss_cold and 10 nA it splits into 3.37 ns from the trip to fire, 0.31 ns from fire to the reset switch on and 1.44 ns until the switch is off with the node settled. The previous design measured 7.45 ns at ss_cold from the last trip crossing, against a schematic copy of its amplifier. The first-stage current comes from the hillock block bench on the schematic.
 
 ### Pixel model
 
-`model/pixel.va` (OpenVAF, built by `make model`) integrates the spike phase at f = I / (Q(code) + I T), with I the input less the node leakage, clamped smoothly at zero, Q the charge of code 0 plus each set trim group's charge, and T the time lost per spike (printed as model.lost_time_ns, from 200 nA and 1 uA, like the spiking bench's lost_time_ns; not the dead time of row 1). req rises once per whole cycle of phase. The model bench fits it at each corner from the extracted pixel: codes 7, 8, 9, 10 and 12 at 200 nA, code 8 at 1 uA for T, and the node held at three levels with no input for the leakage. It then agrees with the transistors at 100 nA within 0.15% at every corner. The charge per code of the pixel is concave, so each group is taken about code 8, where the trim lands (design notes).
+`model/pixel.va` (OpenVAF, built by `make model`) integrates the spike phase at f = I / (Q(code) + I T), with I the input less the node leakage, clamped smoothly at zero, Q the charge of code 0 plus each set trim group's charge, and T the time lost per spike (printed as model.lost_time_ns, from 200 nA and 1 uA, like the spiking bench's lost_time_ns; not the dead time of row 1). req rises once per whole cycle of phase. The model bench fits it at each corner from the extracted pixel: codes 7, 8, 9, 10 and 12 at 200 nA, code 8 at 1 uA for T, and the node held at three levels with no input for the leakage. It then agrees with the transistors at 100 nA within 0.10% at every corner. Each group is taken about code 8, where the trim lands; the charge per code of the previous design was concave, because its reset switch opened before the node had reached vreset at the large codes, and the as-built pulse lets the node reach vreset at codes 0 and 15 (design notes).
 
 The trim, drift and co-simulation benches fit the model to each sample's own transistor runs, find the code with the controller's nearest-code search on the model (windows of 1024 expected spikes) and then measure the transistors at that code.
 
 ### Trim yield
 
-`make yield` runs the trim bench's ten mismatch samples at tt, ss_cold and ff_hot, draws 100 model pixels a corner from their mean and covariance, and lets the controller (RTL through d_cosim) trim each one. In the run recorded in `doc/trim_yield.csv`, all 300 draws landed within 3% of 60 fC (58.50 to 61.23 fC); the controller's code equalled the Python search's in 298 of 300 draws.
+`make yield` runs the trim bench's ten mismatch samples at tt, ss_cold and ff_hot, draws 100 model pixels a corner from their mean and covariance, and lets the controller (RTL through d_cosim) trim each one. In the run recorded in `doc/trim_yield.csv` (the circuits of commit e58e0c3), all 300 draws landed within 3% of 60 fC (58.71 to 61.34 fC); the controller's code equalled the Python search's in 289 of 300 draws, and in the other 11 (ss_cold and ff_hot) it took the code one above, with 60.85 to 61.34 fC; those draws were not examined one by one for ties between windows.
 
 ## Sign-off
 
@@ -66,21 +66,24 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## Building and testing
 
+On a fresh clone, two commands set up and check the project: `make test` installs the Python packages that the project imports (`make deps`, from `requirements.txt`), builds the co-simulation and the model and runs the unit tests, and `make` runs the whole sign-off.
+
 ```
-make test          # unit tests, with the co-simulation and model builds
+make test          # Python packages, unit tests, with the co-simulation and model builds
+make               # Python packages and the whole sign-off on every configuration in signoff/
+make deps          # the Python packages alone
 make model         # build/model/pixel.osdi from model/pixel.va
 make layout        # build/layout/pixel.gds from layout/pixel.py and circuits/
 make layout-plot   # doc/pixel_layout.png
-make               # the whole sign-off on every configuration in signoff/
 make sim BENCH=spiking CORNER=tt   # one bench at one corner while designing
 make flow          # the controller through OpenROAD-flow-scripts into build/flow
 make yield         # trim yield on the model, doc/trim_yield.csv and .png
 make datasheet     # doc/datasheet.rst and its plots, from the last make and make yield
 ```
 
-`.ci/run` installs the Python packages it needs, builds the co-simulation, the model and the layout, runs `make test`, then `signoff run` on each configuration, and prints `signoff/pending`. The sign-off runs the controller's flow and testbench as command benches of its own. `signoff/keenspike.toml` holds every row of the specification and simulates the extracted pixel; `signoff/pixel_layout.toml` (kind analog) holds the pixel's DRC, LVS, area and the amplifier's wiring.
+`.ci/run` installs make where it is missing and the Python packages (`make deps`), builds the co-simulation, the model and the layout, runs `make test`, then `signoff run` on each configuration, and prints `signoff/pending`. The sign-off runs the controller's flow and testbench as command benches of its own. `signoff/keenspike.toml` holds every row of the specification and simulates the extracted pixel; `signoff/pixel_layout.toml` (kind analog) holds the pixel's DRC, LVS, area and the wiring of the amplifier's and the one-shot's nets. Two decks serve design work and judge no row: `benches/power.sp` splits the supply power at 100 nA by block on the schematic (`signoff sim signoff/keenspike.toml power --corner tt --schematic`), and `benches/reset_level.sp` prints the node's level at the reset switch's opening and the charge at codes 0 and 15.
 
-Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulation library (d_cosim, ivlng), OpenVAF, Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and Netgen (used by `signoff` for extraction and LVS), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (slang front end), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make, and Python 3.11 with numpy and pytest. `make yield` and `make datasheet` also need matplotlib.
+Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulation library (d_cosim, ivlng), OpenVAF, Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and Netgen (used by `signoff` for extraction and LVS), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (slang front end), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make, and Python 3.11 with pip.
 
 ## Pixel ports
 
