@@ -189,7 +189,9 @@ high and the controller's input bridges have one threshold at vdd/2.
 
 ngspice lowercases the .vvp path that d_cosim is given. A checkout whose path
 holds capitals then runs with no controller, and the bench reports only that
-the controller did not finish.
+the controller did not finish; a clean-clone run under /tmp/ci.vNQJ did just
+that. The cosim bench and the yield draws now copy the .vvp into their run
+folder and name it there in lowercase.
 
 Run time
 --------
@@ -496,14 +498,14 @@ delays from fire to the switch.
 
 The chain as built:
 
-- The input NMOS (1.5/0.5 um) has its source on vsource, a line that the array
+- The input NMOS (1/0.5 um) has its source on vsource, a line that the array
   servoes so that the amplifier trips at 0.55 V at every corner, and vreset is
-  0.25 V. In our own DC sweeps of the schematic the static trip sits within
+  0.26 V. In our own DC sweeps of the schematic the static trip sits within
   0.12 mV of 0.55 V at five corners. The input is weakly inverted: about three
-  times the gm of the old input at the same current and five times its gate
+  times the gm of the old input at the same current and three times its gate
   area.
-- With vreset fixed, the off switch always has its gate 0.25 V under its source
-  and leaks about 10 pA at ff 70 C, so it is 4 um wide.
+- With vreset fixed, the off switch always has its gate 0.26 V under its source,
+  and the leakage bench reads 6.4 pA at ff 70 C with a 4 um switch.
 - The first stage carries 2.8 uA. The sense stage has no cascode and a 0.15/2 um
   load, and the first buffer (0.6/1.0 um) switches under half the supply, where
   the sense stage is fastest.
@@ -552,7 +554,7 @@ moved, but its hysteresis put the static trip 1.8 to 11.5 mV under the replica's
 over the corners, and at slow inputs the node waits at the fold, where the latch's
 loop gain is one: 7.3 ns at 10 nA. Gated by fire (attempt 2) it engaged too late
 to help and its crowbar added 0.24 uW at 100 nA. The 0.68 ns of attempt 3's reset
-was too short for the charge drift (below), so the pulse as built is about 1.1 ns
+was too short for the charge drift (below), so the pulse as built is about 1.2 ns
 at ss.
 
 Trip reference of the drawn pixel
@@ -568,9 +570,11 @@ which took minutes, and a step within 0.1 ns stopped the schematic runs with
 "timestep too small".
 
 At 10 nA the node climbs 0.05 mV/ns, so an error of 0.1 mV in the trip moves the
-10 nA dead time by 2 ns. The array's reference (vreset + 0.30 V) and the copy's
-trip agree within 0.12 mV at five corners on the schematic; the extracted figures
-are in the table of the last sign-off below.
+10 nA dead time by 2 ns. In the whole sign-off of commit e58e0c3 the copy's trip
+on the extracted pixel lay within 0.12 mV of the array's reference, vreset +
+0.29 V = 0.550 V: 0.54995 V at tt, 0.55001 V at ss_cold, 0.54998 V at ss_hot,
+0.54993 V at ff_cold and 0.54989 V at ff_hot. The DC sweeps of the schematic
+hillock agree within the same 0.12 mV.
 
 Dead time from the first trip crossing
 --------------------------------------
@@ -588,7 +592,8 @@ Reset level and the charge per code
 
 ``benches/reset_level.sp`` prints the node's level, less vreset, where the
 pulse's falling edge crosses 0.9 vdd, and the charge per spike at 200 nA, at
-codes 0 and 15 (schematic, own runs):
+codes 0 and 15 (own runs; the circuits of commit ce4fef0 on the schematic, the
+design as built on the extracted pixel of commit 8c5271b):
 
 .. list-table::
    :header-rows: 1
@@ -603,11 +608,11 @@ codes 0 and 15 (schematic, own runs):
      - 15.6 mV, 36.2 fC
      - 76.4 mV, 55.4 fC
    * - as built, tt
-     - -6.5 mV, 42.8 fC
-     - -4.1 mV, 75.8 fC
+     - -5.6 mV, 46.3 fC
+     - -4.1 mV, 78.8 fC
    * - as built, ss_hot
-     - -6.5 mV, 42.6 fC
-     - -3.0 mV, 78.5 fC
+     - -5.4 mV, 46.2 fC
+     - -3.3 mV, 81.7 fC
 
 This is the cause of the concave charge per code. The old switch opened before
 the node had reached vreset, and more so the larger the node's capacitance: at
@@ -616,11 +621,13 @@ shrank towards the top codes. The first cut of the new one-shot ended the pulse
 about 0.35 ns after fire fell, 0.35 to 0.65 ns in all. That again left 20 to
 25 mV at code 15, and the residue grew with the switch's resistance, so with
 temperature: the drift bench read 4.1% at tt on the schematic against the 3% of
-row 4. The width is now set by 3.6 uA into a 2 fF MIM on the ramp, about six
+row 4. The width is now set by a starved current into a 2 fF MIM, about six
 time constants of the node's reset at ss 70 C and code 15, and the node reaches
 vreset at both codes (the few millivolts under it are the vreset line's own
-dip). The drift bench then read 1.74% at tt and 1.55% at ff_hot on the
-schematic.
+dip). With the drawn ramp's wiring the same width needs 7.2 uA, which the
+one-shot now has. The drift bench read 1.74% at tt and 1.55% at ff_hot on the
+schematic with a shorter width, and 0.03 to 0.09% on the extracted pixel in the
+whole sign-off of commit e58e0c3.
 
 The array's source line
 -----------------------

@@ -349,5 +349,6 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
      - A 4 um switch, no latch (whose hysteresis moved the trip 2.8 to 3.4 mV
        over temperature) and a minimum width of about six reset time constants
        at ss 70 C; the drift bench read 1.74% at tt and 1.55% at ff_hot on the
-       schematic.
+       schematic, and 0.03 to 0.09% on the extracted pixel (whole sign-off of
+       commit e58e0c3).
      - drift bench at tt, ss_cold and ff_hot; reset_level bench.

@@ -37,7 +37,7 @@ SOURCES = {
 
 PORTS = [
     ("node", "analog", "sensor electrode and integrating node"),
-    ("vreset", "bias", "reset level, 0.30 V under the trip level, from a temperature-stable reference"),
+    ("vreset", "bias", "reset level, 0.29 V under the trip level, from a temperature-stable reference"),
     ("vsource", "bias", "source of the first stage's input, servoed by the array so that the amplifier trips at 0.55 V"),
     ("vbias_amp", "bias", "PMOS gate from the array's 5 uA mirror, sets the first stage's 2.8 uA"),
     ("vbias_oneshot", "bias", "NMOS gate from the array's 3 uA mirror, starves the one-shot"),

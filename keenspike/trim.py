@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -83,8 +84,12 @@ def cosim():
     if not vvp.is_file():
         raise BenchError(f"{vvp} is missing; run make cosim first")
 
+    # ngspice lowercases the path that it hands to d_cosim, so a checkout under a path
+    # with capitals would run with no controller. The run takes a copy beside its deck.
+    shutil.copyfile(vvp, folder() / vvp.name)
+
     # The controller drives the trim lines, and its reference replaces the sensor current.
-    body = COSIM_BODY.format(vvp=vvp, current=REFERENCE_CURRENT)
+    body = COSIM_BODY.format(vvp=vvp.name, current=REFERENCE_CURRENT)
 
     # The run stops once done is high. The trim lines switch on the same clock edge
     # through the same bridges, so at the last sample they are as far past vdd/2 as done.

@@ -1,6 +1,7 @@
 import argparse
 import csv
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -109,6 +110,9 @@ def draws(samples, count, seed):
 
 def run_draw(folder, corner, draw, parameters, vvp):
     folder.mkdir(parents=True, exist_ok=True)
+    # ngspice lowercases the path that it hands to d_cosim, so each draw runs a copy beside its deck.
+    shutil.copyfile(vvp, folder / vvp.name)
+    vvp = vvp.name
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {Path('build/model/pixel.osdi').resolve()}\n")
     windows = 5 * CONTROLLER_TARGET * model.WINDOW_CYCLES * model.CLOCK_PERIOD
     deck = DECK.format(corner=corner, draw=draw, card=parameters.card("pixel_model", VDD), vdd=VDD,

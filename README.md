@@ -15,7 +15,7 @@ keenspike is the pixel front end of a direct-electron detector for 4D-STEM, in I
     +--- integrator: main MIM, reset NMOS to vreset
     +--- trim_bank: 1/2/4/8 MIM units, switches to vreset, trim[3:0]
 ```
-The first stage is a wide input NMOS against a PMOS current source that copies the array's mirror, so it carries 2.8 uA at its trip at every corner. The input's source is the array's line vsource, which the array servoes so that the stage trips at a node level of 0.55 V at every corner; the node resets to 0.25 V. A sense stage and two inverters drive the 6 fF feedback capacitor. The pulse resets the node, pulls the first stage's output up and resets the sense node, so the feedback capacitor's down kick lands while the switch is on. One inverter drives the reset switch from the one-shot's C-element, and the pulse lasts at least its starved minimum width, about six time constants of the node's reset at ss 70 C, and never ends while fire is high.
+The first stage is a wide input NMOS against a PMOS current source that copies the array's mirror, so it carries 2.8 uA at its trip at every corner. The input's source is the array's line vsource, which the array servoes so that the stage trips at a node level of 0.55 V at every corner; the node resets to 0.26 V. A sense stage and two inverters drive the 6 fF feedback capacitor. The pulse resets the node, pulls the first stage's output up and resets the sense node, so the feedback capacitor's down kick lands while the switch is on. One inverter drives the reset switch from the one-shot's C-element, and the pulse lasts at least its starved minimum width, about six time constants of the node's reset at ss 70 C, and never ends while fire is high.
 
 ![Layout of the pixel, 75 x 19 um](doc/pixel_layout.png)
 
@@ -90,7 +90,7 @@ Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulati
 | Port | Direction | Description |
 |---|---|---|
 | node | analog | sensor electrode and integrating node |
-| vreset | bias | reset level, 0.30 V under the trip level (0.25 V in the benches), from a temperature-stable reference |
+| vreset | bias | reset level, 0.29 V under the trip level (0.26 V in the benches), from a temperature-stable reference |
 | vsource | bias | source of the first stage's input, servoed by the array so that the amplifier trips at 0.55 V; carries the first stage's current |
 | vbias_amp | bias | PMOS gate from the array's 5 uA mirror (0.5/0.13 um diode), sets the first stage's 2.8 uA |
 | vbias_oneshot | bias | NMOS gate from the array's 3 uA mirror (0.5/2 um diode), starves the one-shot delays |
@@ -99,7 +99,7 @@ Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulati
 | ack | input | acknowledge, active high |
 | vdd, vss | supply | 1.2 V (1.14 to 1.26 V) |
 
-The array holds the amplifier's trip at a fixed node level and resets the node 0.30 V under it, both from a temperature-stable reference, with source impedances that let the node settle within the pulse (the benches use 200 ohm and 1 pF for each). It finds the level of vsource with three servo loops on sixteen-fold copies of the amplifier's devices: a self-biased copy of the first buffer gives its threshold, a copy of the sense stage held at that threshold gives the level of amp there, and a copy of the first stage with its gate at the trip level is held at that level of amp by moving its source line. vsource carries the first stage's current, about 0.6 uA per pixel on average at 100 nA, and the trip moves 1.2 mV for each mV on it, so the array must feed and sense it like a supply: its resistance to the sense point times the number of pixels on it should stay under about 7 kohm, which keeps the spread of the trip along a column under 1% of the charge.
+The array holds the amplifier's trip at a fixed node level and resets the node 0.29 V under it, both from a temperature-stable reference, with source impedances that let the node settle within the pulse (the benches use 200 ohm and 1 pF for each). It finds the level of vsource with three servo loops on sixteen-fold copies of the amplifier's devices: a self-biased copy of the first buffer gives its threshold, a copy of the sense stage held at that threshold gives the level of amp there, and a copy of the first stage with its gate at the trip level is held at that level of amp by moving its source line. vsource carries the first stage's current, about 0.6 uA per pixel on average at 100 nA, and the trip moves 1.2 mV for each mV on it, so the array must feed and sense it like a supply: its resistance to the sense point times the number of pixels on it should stay under about 7 kohm, which keeps the spread of the trip along a column under 1% of the charge.
 
 ## Layout of the project
 
