@@ -23,7 +23,7 @@ The layout (drawn by `layout/pixel.py` with the kit's PCells) has the transistor
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the clean-clone `.ci/run` of commit CIRUN, on the extracted layout (capacitance only) unless the row says otherwise; the datasheet is made from that run. It ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending), caught all four planted faults, and ended SIGNOFF PASS for `signoff/pixel_layout.toml`.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the clean-clone `.ci/run` of commit 5eea8b4 (12.1 minutes on 8 cores, with an empty HOME and the clone under a path with capitals), on the extracted layout (capacitance only) unless the row says otherwise; the datasheet is made from that run. It ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending), caught all four planted faults, and ended SIGNOFF PASS for `signoff/pixel_layout.toml`.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
