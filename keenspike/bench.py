@@ -144,7 +144,7 @@ def hillock():
     report("trip_v", trip)
 
     # Device currents are read only on the schematic, so each must be a real number.
-    # The latch makes the trip a jump, so the currents are read just under it.
+    # The currents are read just under the trip, on the side the node comes from.
     below = trip - TRIP_MARGIN
     current = float(np.interp(below, node, np.abs(stage)))
     report("stage_current_ua", current * 1e6)
