@@ -19,7 +19,7 @@ xc3g node bottom3 cap_cmim w=2.25u l=2.25u
 xc3h node bottom3 cap_cmim w=2.25u l=2.25u
 
 * SWITCHES
-* Sources sit at vreset, not vss: an off switch then has its gate 0.29 V below its
+* Sources sit at vreset, not vss: an off switch then has its gate 0.26 V below its
 * source and leaks too little to pull a floating bottom plate along, even at ff 70 C.
 * Widths scale with the group, so the off-state junction load stays binary too.
 xms0 bottom0 trim0 vreset vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; under 40 ps with its unit

@@ -481,9 +481,10 @@ pixel adds about 0.08 uW.
 The first stage spends half of it. Its input conducts over the last 100 mV or so
 of every ramp, and the 0.15/1 um input of ce4fef0 was in strong inversion, so it
 still drew 45% of its trip current 100 mV under the trip. The req line alone
-takes 0.24 uW. The new input is weakly inverted and its current falls by e every
-40 mV or so under the trip, which paid for a 27% higher trip current and a
-stronger sense stage.
+takes 0.24 uW. The new input is moderately inverted (gm/I 15.6 at tt and 17.1
+at ss_cold at the static trip, operating points of the schematic hillock) and
+its current falls by e about every 55 to 70 mV under the trip, which paid for a
+27% higher trip current and a stronger sense stage.
 
 Timing chain on a fixed trip
 ----------------------------
@@ -501,14 +502,13 @@ The chain as built:
 - The input NMOS (1/0.5 um) has its source on vsource, a line that the array
   servoes so that the amplifier trips at 0.55 V at every corner, and vreset is
   0.26 V. In our own DC sweeps of the schematic the static trip sits within
-  0.12 mV of 0.55 V at five corners. The input is weakly inverted: about three
-  times the gm of the old input at the same current and three times its gate
-  area.
+  0.12 mV of 0.55 V at five corners. The input is moderately inverted (gm/I 16
+  to 17 at the trip), with about three times the gate area of the old input.
 - With vreset fixed, the off switch always has its gate 0.26 V under its source,
   and the leakage bench reads 6.4 pA at ff 70 C with a 4 um switch.
 - The first stage carries 2.8 uA. The sense stage has no cascode and a 0.15/2 um
-  load, and the first buffer (0.6/1.0 um) switches under half the supply, where
-  the sense stage is fastest.
+  load, and the first buffer (0.6/1.0 um) switches under half the supply. Its
+  Miller part is most of the 15 fF that sense carries at the trip (below).
 - One inverter drives the reset switch from the one-shot's C-element.
 
 The dead time is measured on the extracted pixel from the node's first crossing
@@ -563,18 +563,72 @@ Trip reference of the drawn pixel
 The spiking deck took its trip from a schematic copy of the amplifier, so the
 sign-off judged the dead time, the rate ratio and the amplifier's edges on the
 schematic. It now takes the trip from a second pixel in the deck, on array lines
-of its own, whose node a source ramps at 5 mV/us; the sign-off draws both pixels
-from the same extraction. Once the copy has fired its node steps 0.1 V down over
-a few pulses. A first version let the copy fire on for the rest of the 17 us run,
+of its own, whose node a source holds; the sign-off draws both pixels from the
+same extraction. A first version let the copy fire on for the rest of the run,
 which took minutes, and a step within 0.1 ns stopped the schematic runs with
 "timestep too small".
 
 At 10 nA the node climbs 0.05 mV/ns, so an error of 0.1 mV in the trip moves the
-10 nA dead time by 2 ns. In the whole sign-off of commit e58e0c3 the copy's trip
-on the extracted pixel lay within 0.12 mV of the array's reference, vreset +
-0.29 V = 0.550 V: 0.54995 V at tt, 0.55001 V at ss_cold, 0.54998 V at ss_hot,
-0.54993 V at ff_cold and 0.54989 V at ff_hot. The DC sweeps of the schematic
-hillock agree within the same 0.12 mV.
+10 nA dead time by 2 ns. The copy was first ramped at 5 mV/us, and it fired
+0.026 mV (tt) to 0.044 mV (ss_cold) above its DC trip (review case R17): the
+amplifier lags a ramp by a fixed time, so the reference read late by that time
+times the slope, and the 10 nA dead time read 0.5 to 0.9 ns short. The copy's
+source now climbs at 0.5 mV/us over its last 1.5 mV until the copy fires, steps
+back 1.2 mV and climbs again at 0.25 mV/us. The second crossing is the reference.
+Since the lag is proportional to the slope, the second crossing's own lag equals
+the difference between the two crossings, which the bench prints as
+``trip_resolution_mv`` and, divided by the node's slope just under the trip at
+10 nA, as ``trip_resolution_10na_ns``. With the new reference the spiking bench
+(``signoff sim ... spiking`` at each corner, extracted, circuits of commit
+7e4f5b2) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip (V)
+     - Resolution (mV, ns at 10 nA)
+     - Dead time at 10 nA, 200 nA, 1 uA (ns)
+     - Before (5 mV/us reference, worst)
+   * - tt
+     - 0.54993
+     - 0.0008, 0.017
+     - 3.36, 3.71, 3.15
+     - 3.68
+   * - ss_cold
+     - 0.54997
+     - 0.0027, 0.060
+     - 6.00, 4.60, 3.71
+     - 5.12
+   * - ss_hot
+     - 0.54994
+     - 0.0021, 0.045
+     - 4.88, 4.68, 3.84
+     - 4.64
+   * - ff_cold
+     - 0.54991
+     - 0.0006, 0.012
+     - 2.60, 3.03, 2.67
+     - 3.02
+   * - ff_hot
+     - 0.54987
+     - 0.0017, 0.034
+     - 2.69, 3.13, 2.80
+     - 3.11
+
+At ss_cold and 10 nA the segments are 4.25 ns from the trip to fire, 0.31 ns from
+fire to the switch and 1.44 ns until the node has settled, against 3.37, 0.31 and
+1.44 ns with the old reference. The 10 nA figure moved by 0.9 ns at ss_cold and
+0.3 ns at tt, as R17 predicted; the 200 nA and 1 uA figures moved by under
+0.05 ns.
+
+Two faults of the new reference were met on the way. The first measure split the
+copy's record wherever its node fell and looked for fire's rise inside each
+rising run; at tt the rise fell on the first sample of the step and the bench
+reported no crossing. It now reads the node at the time of each rise of fire and
+requires the node to have risen steadily over the 100 ns before it. And the final
+drop of 0.1 V, taken within a nanosecond, stopped the 10 nA run at ss_cold and
+ss_hot with "timestep too small"; it now takes about 70 ns.
 
 Dead time from the first trip crossing
 --------------------------------------
@@ -661,35 +715,203 @@ co-simulation a 0.5 ns cap did and rshunt did not. The power deck caps its step
 at 0.1 ns, the 10 nA runs of the spiking and events decks at 0.2 ns, and the
 co-simulation at 0.5 ns; no run in the sign-off depends on rshunt.
 
+Loads of the timing chain at the trip
+-------------------------------------
+
+The table gives each node of the amplifier at its static trip, from the AC
+impedance at 30 MHz and the operating point of the schematic hillock with the
+drawn wiring added as capacitors (amp 1.36 fF, sense 1.4 fF, firebar 1.0 fF, fire
+3.3 fF), fire loaded by the feedback capacitor and the one-shot's fire gates, and
+the node held at the trip (own runs). The AC load holds the Miller part of the
+next stage, which a sum of gate capacitances leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Load (fF)
+     - Conductance (uS)
+     - Time constant (ns)
+     - Its driver at the trip
+     - Time constant at tt (ns)
+   * - amp
+     - 4.0
+     - 3.6
+     - 1.10
+     - input NMOS 2.51 uA, gm 42.9 uS (gm/I 17.1); starving PMOS gm 28.1 uS
+     - 1.06
+   * - sense
+     - 15.3
+     - 8.4
+     - 1.83
+     - sense PMOS 7.78 uA, gm 55.3 uS; its load gm 13.9 uS
+     - 1.70
+   * - firebar
+     - 33.4
+     - 6.4
+     - 5.24
+     - first buffer 2.60 uA, gm 37.7 and 51.5 uS
+     - 2.95
+   * - fire
+     - 29.4
+     - 7.6
+     - 3.85
+     - output buffer 3.24 uA, gm 60.5 and 51.4 uS
+     - 1.83
+
+At the static trip both buffers sit at their thresholds, so each carries the
+Miller part of the stage after it: firebar carries 33 fF where its gates and
+wiring come to about 5 fF, and sense carries 15 fF where they come to about
+4 fF. The gain from the node is 11.9 at amp, 92 at sense, 1750 at firebar and
+34000 at fire (ss_cold, 1 kHz), and the group delay to fire at 1 MHz is 12.9 ns.
+At ss_cold the buffers draw only 2.6 and 3.2 uA at their thresholds, against 11
+and 14 uA at tt, which is why firebar and fire are the slow nodes there.
+
+Current feedback into the node
+------------------------------
+
+Three attempts this time, each on the chain as built, added a current from vdd
+into the node that the amplifier turns on as the node nears the trip. Unlike the
+capacitor, a current keeps pushing the node for as long as it flows, and it
+needs no swing of fire. The figures are own runs of the schematic blocks with
+the drawn wiring added as capacitors (the table above, the node 12 fF, the
+one-shot's nets 1.8 to 17 fF as extracted): one spike at ss_cold from the node
+started 2, 10 and 30 mV under the static trip at 10 nA, 200 nA and 1 uA, with the
+trip from a DC sweep of the same schematic. The rate ratio is the charge of one
+period at 10 nA over that at 1 uA, code 8; the node current is taken with no
+input at 30 mV under the trip at ff_hot, the top level of the leakage bench; and
+the power at 100 nA at tt. On the present design these runs give 6.79 ns at
+10 nA, against 6.13 ns for the same deck on the extracted pixel and 6.00 ns from
+the spiking bench, so they read about 0.7 ns long at 10 nA and 0.2 to 0.3 ns long
+at 200 nA and 1 uA. Dead times are in ns, with the three segments at 10 nA
+(trip to fire, fire to the switch, switch to settled).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - 10 nA
+     - 200 nA
+     - 1 uA
+     - Rate ratio ss_cold, ff_cold
+     - Node current (pA)
+     - Power (uW)
+   * - As built
+     - 6.79 (4.97, 0.34, 1.49)
+     - 4.89
+     - 3.94
+     - 0.945, 0.951
+     - -7
+     - 1.98
+   * - 1. Stack of two 0.15/0.13 um PMOS, gated by firebar at vdd and by amp
+       at the node
+     - 6.75 (4.92, 0.34, 1.49)
+     - 4.95
+     - 3.98
+     - 0.944, 0.950
+     - 170
+     - 2.00
+   * - 1. Stack of two 0.3/0.13 um PMOS, the amp device at vdd
+     - 6.26 (4.44, 0.33, 1.49)
+     - 5.07
+     - 4.07
+     - 0.943, 0.946
+     - 630
+     - 2.00
+   * - 1. Stack of 0.6 um, half-size first buffer, 2/0.5 um input
+     - 10.77 (8.95, 0.34, 1.48)
+     - 5.18
+     - 4.05
+     - 0.945, 0.947
+     - 730
+     - 1.92
+   * - 2. One 0.15/0.13 um PMOS gated by amp
+     - 2.85 (1.09, 0.28, 1.49)
+     - 3.15
+     - 3.18
+     - 0.892, 0.886
+     - 126000
+     - 1.46
+   * - 2. The same with a 0.56/0.26 um starving PMOS for more gain at amp
+     - 2.88 (1.12, 0.28, 1.49)
+     - 3.26
+     - 3.31
+     - 0.903, 0.897
+     - 17000
+     - 1.57
+   * - 2. The same with a cascode on the input
+     - 3.10 (1.34, 0.28, 1.49)
+     - 3.81
+     - 4.30
+     - 0.902, 0.903
+     - 3800
+     - 1.47
+   * - 3. A PMOS mirror driven by an NMOS on sense
+     - 4.15 (2.37, 0.30, 1.48)
+     - 4.95
+     - 4.00
+     - 0.926, 0.912
+     - 2000
+     - 1.92
+   * - 3. The same mirror in series with a PMOS gated by amp
+     - 4.40 (2.61, 0.31, 1.49)
+     - 5.22
+     - 4.24
+     - 0.937, 0.924
+     - 1950
+     - 1.87
+
+Attempt 1 is the review's candidate (case R18). The stack turns on only once
+firebar has fallen, which at 10 nA happens about 2 ns after the trip crossing,
+when fire is about to rise anyway, and its gates add load to amp and firebar, so
+200 nA and 1 uA get slower. Its off current at ff 70 C is 170 to 730 pA, above the
+100 pA of row 5 on its own. Attempt 2 meets 3 ns at ss_cold, because the loop
+through amp alone has one fast pole, and it saves 0.5 uW, because the node
+crosses the first stage's conducting range quickly. But amp falls over the last
+30 mV or so under the trip, so the feedback takes over at a level that depends on
+the input: the charge of a period falls to 57.7 fC at 10 nA against 64.7 fC at
+1 uA (63.1 and 66.8 fC as built), and the rate ratio to 0.89 against 0.92. At the leakage bench's top level it puts
+nanoamperes into the node, which would also make a dark pixel fire. A longer
+starving device or a cascode makes amp steeper only where the cascode is
+saturated, and the cascode's pole slows 1 uA. Attempt 3 takes the feedback from
+sense, which is steeper, but a sense level that turns an NMOS on lies a millivolt
+or two under the trip only at ss; at ff the NMOS's lower threshold turns it on
+earlier, and its off current at 70 C leaks nanoamperes into the mirror.
+
+Two resizings were also run: a 0.15/1 um sense load gave 5.72 ns at 10 nA and
+2.66 uW, and twice the current in the first stage and the sense stage gave 5.03
+(3.23, 0.32, 1.49) ns at 10 nA, 4.22 ns at 200 nA and 3.38 ns at 1 uA for 4.20 uW.
+
 What bounds the chain at ss_cold
 --------------------------------
 
-At its trip at ss_cold (own DC operating point of the schematic hillock, node at
-the static trip), the first stage carries 2.5 uA with a gm of 43 uS and an output
-conductance of 3.6 uS, a gain of 12. Its output amp carries about 3.6 fF: 1.4 fF
-of drawn wiring, the input's drain and overlap, and the sense device's gate with
-its Miller part. That is a time constant of about 1.0 ns, and gm over the load is
-12 Grad/s. The sense stage carries 7.8 uA at the trip (gm 55 uS, 7.2 uS out, a
-gain of 8) into about 3.6 fF, about 0.5 ns. A node that crosses the trip slowly
-finds both stages about 1.5 ns behind their static levels, and the feedback
-capacitor's loop then regenerates from a small start through the same two poles
-and the buffers (fire carries about 13 fF: the 6 fF capacitor, 4 fF of wiring
-and the one-shot's gates). The extracted runs give 2.7 to 3.4 ns from the trip
-to fire at ss_cold at 10 nA and 200 nA.
+With the node free, the feedback capacitor closes a loop of the four stages with
+a gain of about 34000 x 6/212 = 970 (212 fF is the node near the trip, from the
+noise bench). A loop of four poles with the time constants of the table grows as
+e to the pt, with the product of (1 + p tau) over the stages equal to the loop
+gain: p is 1.75 per ns at ss_cold and 2.6 per ns at tt. The extracted runs take
+4.25 ns from the trip to fire at ss_cold and 1.98 ns at tt, about 7 and 5 of
+these growth times, the time for the loop to grow from the node's small start to
+fire's half supply. A budget of 1.6 ns at ss_cold needs p near 4.7 per ns, every
+time constant about 2.7 times shorter. At the same loads that is 2.7 times the gm
+in every stage. The first stage's energy per spike goes as its trip current
+times the node's span over which it conducts (its current falls by e every 55 to
+70 mV), so its 0.78 uW at 100 nA and tt, the sense stage's 0.42 uW and the
+buffers' 0.15 uW would grow to about 3.6 uW, where row 6 allows 2 uW for the
+whole pixel. Twice the current in the first two stages gave 4.20 uW and still
+5.0 ns in the schematic runs above.
 
-A budget of 1.2 ns from trip to fire needs both time constants and the
-regeneration about three times faster. At the same loads and gains that means
-three times the gm in each stage, about three times the current in weak
-inversion. The first stage alone spends 0.78 uW of the 1.98 uW at 100 nA and tt
-(its input conducts over the last 100 mV or so of every ramp, and that share
-grows with its current), and the sense stage 0.42 uW, so tripling both would
-spend more than the 2 uW of row 6 on these two stages alone. Lower loads buy
-less: amp's 1.4 fF of wiring is already under half of its load, and the gates
-that make up the rest set the gains. The latch of attempt 1, which regenerates
-on small nets, waits at its fold at slow inputs, and the fold is the static
-trip. We see no sizing of this topology that meets 3 ns at ss_cold within rows
-5 and 6; a trip comparator that is biased only while the node is near its trip,
-or a pixel with more than 2 uW, would be the next step.
+A current fed back into the node escapes this bound only where it turns on
+before the chain has swung, which means a signal early in the chain. The earliest
+one, amp, falls gradually, so the charge that the feedback supplies depends on the
+input and row 2 fails (attempt 2). A node-referred turn-on sharp enough to keep
+the input-dependent charge under about 1 fC needs a gain of several hundred
+ahead of the feedback device, and the chain reaches that only at firebar, 5 to
+10 ns into its group delay (attempt 1). We see no sizing or feedback on this chain
+that meets 3 ns at ss_cold within rows 2, 5 and 6, and the row stays open with the
+figures of the spiking bench. What would meet it is a faster gain chain for the
+same energy, for example a trip comparator biased only while the node is within
+a few millivolts of its trip, or a budget of about 4 uW.
 
 Drawn one-shot core
 -------------------

@@ -17,7 +17,14 @@ who had no part in it and saw only the specification and the design; it ran the
 schematic at five corners (spiking, events, startup, leakage, spread, handshakes
 with mismatch and DC sweeps of the trip) and did not run the extraction, the
 sign-off tool or the trim, drift, cosim and model benches (cases F1 to F6). The
-plan was changed as each fix says; no limit was eased.
+chain on the servoed source line was then read as built by one more reviewer who
+had no part in it, with operating points, DC sweeps and AC impedances of the
+schematic hillock and short transients of the pixel at ss_cold, and the trip
+reference's lag in a CI run's own waveforms (R17 to R20). The reference and the
+comments were mended; the candidates of R18 and two other current feedbacks were
+tried and none met the dead time with rows 2, 5 and 6 (design notes), so the chain
+was not changed and not drawn again. The plan was changed as each fix says; no
+limit was eased.
 
 The last column names what covers each case. Bench names are those of
 ``signoff/keenspike.toml``; "at five corners" means every corner of the
@@ -352,3 +359,53 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
        schematic, and 0.03 to 0.09% on the extracted pixel (whole sign-off of
        commit e58e0c3).
      - drift bench at tt, ss_cold and ff_hot; reset_level bench.
+   * - R17
+     - The trip copy, ramped at 5 mV/us, fired 0.026 mV (tt) to 0.044 mV
+       (ss_cold) above its DC trip; at 10 nA the node climbs 0.05 mV/ns, so the
+       dead time read 0.5 to 0.9 ns short.
+     - serious
+     - The copy climbs at 0.5 mV/us over its last 1.5 mV and again at
+       0.25 mV/us; the second crossing is the reference, and the difference
+       between the two, its lag, is printed in mV and in ns at 10 nA (0.003 mV
+       and 0.06 ns or better). The pending figures were measured again: 6.00 ns
+       at ss_cold against 5.12 ns.
+     - spiking bench at five corners, figures ``trip_resolution_mv`` and
+       ``trip_resolution_10na_ns``; ``tests/test_measure.py`` (ramp trips);
+       ``signoff/pending``.
+   * - R18
+     - The bound analysis left out the first buffer's Miller load on sense
+       (15.5 fF at the trip) and took the input as weakly inverted (gm/I 15.6
+       at tt, 17.1 at ss_cold). Candidates: a PMOS stack gated by amp and
+       firebar into the node, a smaller first buffer, a wider input.
+     - serious
+     - The loads were measured at the trip (design notes, loads of the timing
+       chain): sense 15.3 fF, and firebar 33 fF and fire 29 fF, the slowest
+       nodes at ss_cold. The candidates were run: the stack turns on only after
+       firebar has fallen, slows 200 nA and 1 uA, and leaks 170 to 730 pA at ff
+       70 C; a feedback gated by amp alone meets 3 ns at ss_cold but gives a rate
+       ratio of 0.89 and nanoamperes into the node under the trip. The bound was
+       taken again from the measured loads. The row stays open.
+     - design notes (current feedback into the node, what bounds the chain);
+       spiking bench segments at five corners; ``signoff/pending``.
+   * - R19
+     - The pulse is about six reset time constants, where five leave about 0.7%
+       of drift against 3%; at short widths the bench's vreset line sets the
+       tail.
+     - serious
+     - Not changed and not run: by the review's estimate an 8 um switch at five
+       time constants saves about 0.6 ns of the third segment, but it doubles
+       the injection step and adds junction capacitance to the node, and the
+       charge at code 8 (64.9 fC against 66 fC) and the trim step at ff_hot
+       (3.10% against 3%) have no room for either; with the first segment at
+       4.25 ns it would not meet the row.
+       The vreset source impedance that the benches assume (200 ohm, 1 pF a
+       pixel) is stated with the ports in the README.
+     - spiking bench's third segment; drift and model rows.
+   * - R20
+     - Comments disagreed with the models: the input's gm/I, the notes' weak
+       inversion, the first buffer's reason, trim_bank's 0.29 V.
+     - minor
+     - The comments and notes give the operating points (gm/I 16 to 17, current
+       falling by e every 55 to 70 mV, 0.26 V under the source).
+     - reading of ``circuits/hillock.spice``, ``circuits/trim_bank.spice`` and
+       the design notes.

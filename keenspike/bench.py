@@ -76,12 +76,15 @@ def settled(data, vdd, margin=5e-9):
 def spiking():
     vdd = supply()
     sweep = record("spiking_10n.txt", ["v(trip_node)", "v(xtrip.fire)"])
-    # The copy's node steps down once it has fired, so the sweep ends at its first fall.
-    falling = np.flatnonzero(np.diff(sweep["v(trip_node)"]) < 0)
-    end = falling[0] + 1 if falling.size else sweep["time"].size
-    rising = {name: values[:end] for name, values in sweep.items()}
-    trip = measure.trip_voltage(rising["v(trip_node)"], rising["v(xtrip.fire)"], vdd)
+    # Two ramps of the held copy, at 0.5 and 0.25 mV/us. The lag is proportional to
+    # the slope, so the slower ramp's lag equals the difference between the two trips.
+    trips = measure.ramp_trips(sweep["time"], sweep["v(trip_node)"], sweep["v(xtrip.fire)"], vdd)
+    if trips.size != 2:
+        raise BenchError(f"the trip copy fired on {trips.size} ramps, two are needed")
+    trip = trips[1]
     report("trip_v", trip)
+    resolution = abs(trips[0] - trips[1])
+    report("trip_resolution_mv", resolution * 1e3)
 
     columns = [NODE, FIRE, PULSE, VRESET]
     runs = {current: record(f"spiking_{label}.txt", columns)
@@ -102,6 +105,15 @@ def spiking():
         overshoot[current] = measure.overshoots(t, node, pulse, trip, vdd).max()
         report(f"overshoot_{label}_mv", overshoot[current] * 1e3)
         margin.append(measure.fire_to_pulse_end(t, data[FIRE], pulse, vdd).min())
+
+        if current == 10e-9:
+            # The node's slope just under the trip turns the reference's resolution into time.
+            crossing = measure.crossings(t, node, trip, "rise")[0]
+            below = (t > crossing - 30e-9) & (t < crossing - 5e-9)
+            slope = np.polyfit(t[below], node[below], 1)[0] if np.count_nonzero(below) > 2 else 0.0
+            if slope <= 0:
+                raise BenchError("the node does not climb under the trip at 10 nA")
+            report("trip_resolution_10na_ns", resolution / slope * 1e9)
 
         times = measure.dead_times(t, node, pulse, trip, vdd)
         report(f"dead_time_{label}_ns", times.max() * 1e9)

@@ -28,6 +28,7 @@ SOURCES = {
     "cosim": "extracted layout and RTL, against the model's code",
     "model": "model fitted to the extracted layout",
     "hillock_block": "schematic",
+    "noise": "estimate from .noise, schematic first stage on the extracted node",
     "controller": "RTL",
     "flow": "routed controller",
     "extracted_events": "extracted layout",
@@ -74,6 +75,26 @@ def bench_figures(folder, bench, corner):
     if not log.is_file():
         raise RuntimeError(f"{log} is missing")
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)}
+
+
+def post_figures(folder, bench, corner):
+    log = folder / "spec" / bench / corner / "post.log"
+    if not log.is_file():
+        raise RuntimeError(f"{log} is missing")
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)}
+
+
+def noise_table(folder):
+    names = ("trip_noise_uv", "trip_noise_e", "reset_noise_e", "charge_noise_e", "charge_noise_pct")
+    body = []
+    for corner in CORNERS:
+        figures = post_figures(folder, "noise", corner)
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise RuntimeError(f"the noise bench at {corner} printed no {', '.join(missing)}")
+        body.append([corner, *(f"{figures[name]:.3g}" for name in names)])
+    return rst_table(["Corner", "Trip noise (uV rms)", "Trip noise (e rms)", "Reset kT/C (e rms)",
+                      "Charge noise (e rms)", "Of 60 fC (%)"], body)
 
 
 def parameters(figures):
@@ -279,6 +300,7 @@ def main(argv):
         results=results_table(specification, measured, listed, "keenspike"),
         layout=results_table(layout_rows, layout_measured, listed, "pixel_layout"),
         trim_yield=yield_section(arguments.yield_records),
+        noise=noise_table(arguments.signoff),
         pending="\n".join(f"- ``{key}``: {reason}" for key, reason in listed.items()) or "None.",
     )
     (arguments.out / "datasheet.rst").write_text(text)
@@ -303,8 +325,9 @@ commit {commit}, read from its ``spec/values.csv``, except the trim yield,
 which comes from ``make yield`` (the records in ``doc/trim_yield.csv``). Each
 row names its source: the extracted layout (capacitance only), the schematic,
 the model, the RTL or the routed controller. The spiking bench takes the trip
-from a second extracted pixel whose node a source ramps at 5 mV/us, and its
-dead time is the worst of 10 nA, 200 nA and 1 uA.
+from a second extracted pixel whose node a source holds and ramps at
+0.25 mV/us near the trip (its resolution is printed in mV and in ns at 10 nA),
+and its dead time is the worst of 10 nA, 200 nA and 1 uA.
 
 Ports
 -----
@@ -350,6 +373,18 @@ Plots
    Charge per spike at 200 nA against trim code: the model (lines) and the
    extracted layout at the codes that fix the model (dots).
 
+Noise
+-----
+
+An estimate from ``.noise``, since ngspice's devices are silent in transient.
+The first stage (schematic) is held at its static trip, and its output noise,
+integrated from 1 kHz to 10 GHz and divided by its low-frequency gain, gives the
+trip's noise in volts; the extracted node's capacitance near the trip turns it
+into charge. The reset adds the node's kT/C as the switch opens. Flicker noise
+below 1 kHz reads as drift rather than spread, and the sensor's shot noise is
+not included.
+
+{noise}
 Trim yield
 ----------
 

@@ -195,6 +195,28 @@ def trip_voltage(node_sweep, fire_sweep, vdd):
     return float(rising[0])
 
 
+
+def ramp_trips(t, node, fire, vdd, window=100e-9):
+    """Node voltage at each rising crossing of vdd/2 by fire, for a held node
+    that ramps up between steps down.
+
+    The node is read at the crossing's time, and it must not have fallen over
+    the window before the crossing, so a crossing on a step is an error.
+    """
+    vdd = _scalar(vdd, "vdd", positive=True)
+    window = _scalar(window, "window", positive=True)
+    t, node, fire = _signals(t, node=node, fire=fire)
+    times = crossings(t, fire, vdd / 2, "rise")
+    trips = []
+    for time in times:
+        span = (t >= time - window) & (t <= time)
+        level = float(np.interp(time, t, node))
+        if time - window < t[0] or np.any(np.diff(node[span]) < 0) or level < node[span].max():
+            raise ValueError(f"the node does not rise steadily over {window:.3g} s before fire rises at {time:.6g} s")
+        trips.append(level)
+    return np.array(trips)
+
+
 # RESET
 
 def dead_times(t, node, pulse, v_trip, vdd, band=10e-3, fit_start=1e-9, fit_stop=3e-9):

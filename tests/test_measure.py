@@ -148,6 +148,28 @@ def test_trip_voltage():
         measure.trip_voltage(node[::-1], fire[::-1], VDD)
 
 
+
+def test_ramp_trips():
+    t = np.linspace(0.0, 20e-6, 20001)
+    ramp = np.where(t < 10e-6, 0.600 + 2e3 * t, 0.605 + 1e3 * (t - 10e-6))
+    node = np.where(t < 19e-6, ramp, ramp - 0.1)
+    fire = np.zeros_like(t)
+    fire[(t >= 6.55e-6) & (t < 6.6e-6)] = VDD
+    fire[(t >= 17.2e-6) & (t < 17.3e-6)] = VDD
+    # crossings half a step after the first high sample
+    assert measure.ramp_trips(t, node, fire, VDD) == pytest.approx([0.6131, 0.6122], abs=2e-6)
+
+    # the copy fires on the node's step
+    stepped = fire.copy()
+    stepped[(t >= 10.0e-6) & (t < 10.01e-6)] = VDD
+    with pytest.raises(ValueError):
+        measure.ramp_trips(t, node, stepped, VDD)
+    with pytest.raises(ValueError):
+        measure.ramp_trips(t, node[:-5], fire, VDD)
+    with pytest.raises(ValueError):
+        measure.ramp_trips(t, node, np.full_like(t, np.nan), VDD)
+
+
 # RESET
 
 def test_dead_times_to_switch_off():
