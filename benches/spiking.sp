@@ -9,31 +9,35 @@ spiking: trip, dead time, rate linearity and amplifier edges at code 8
 * A second pixel on array lines of its own, its node driven by a source. The source
 * holds the node, so neither the feedback kick nor the reset moves it, and fire's
 * rise marks the static trip of the same drawn pixel, late by the amplifier's own
-* lag times the ramp's slope. The source climbs at 5 mV/us to 1.5 mV under the
-* array's trip level and then at 0.5 mV/us until the copy fires. It then steps
-* back 1.2 mV and climbs at 0.25 mV/us until the copy fires again, and finally
-* drops 0.1 V so that the copy stays idle for the rest of the run. The lag is
-* proportional to the slope, so the second crossing is the reference and its lag
-* equals the difference between the two. The last drop takes about 70 ns, since a
-* faster one stopped the slow corners with "timestep too small".
+* lag times the ramp's slope. The source climbs at 5 mV/us to 4 mV under the
+* array's trip level and then at 0.5 mV/us until the copy fires. A held copy of
+* that level sets the second ramp, which starts 0.6 mV under it and climbs at
+* 0.25 mV/us until the copy fires again. The lag is proportional to the slope, so
+* the second crossing is the reference and its lag equals the difference between
+* the two. Finally the node drops 0.1 V over about 70 ns, so that the copy stays
+* idle for the rest of the run; a faster drop stopped the slow corners with
+* "timestep too small".
 xtrip_array trip_bias_amp trip_bias_oneshot trip_vreset trip_vsource vbench 0 array_bias
-btrip_node trip_node 0 v=min({trip_level-6m}+5e3*time, {trip_level-1.5m}+0.5e3*(time-0.9u))
-+ +min(max(2*v(trip_fired)-0.5, 0), 1)*({trip_level-1.2m}+0.25e-3*v(trip_since)
-+ -min({trip_level-6m}+5e3*time, {trip_level-1.5m}+0.5e3*(time-0.9u)))
+btrip_node trip_node 0 v=min({trip_level-6m}+5e3*time, {trip_level-4m}+0.5e3*(time-0.4u))
++ +min(max(2*v(trip_fired)-0.5, 0), 1)*(v(trip_held)-0.6m+0.25e-3*v(trip_since)
++ -min({trip_level-6m}+5e3*time, {trip_level-4m}+0.5e3*(time-0.4u)))
 + -0.1*min(max((v(trip_again)-0.3)/0.7, 0), 1)
 bfired 0 trip_fired i=((v(xtrip.fire) > 0.5*{vdd} || v(trip_fired) > 0.3) && v(trip_fired) < 1) ? 1m : 0
 cfired trip_fired 0 1p
+bheld 0 trip_held i=v(trip_fired) < 0.1 ? 1m*(v(trip_node)-v(trip_held)) : 0
+cheld trip_held 0 1p
 bsince 0 trip_since i=v(trip_fired) > 0.5 ? 1u : 0
 csince trip_since 0 1p
 bagain 0 trip_again i=v(trip_again) < 0.3 ? ((v(xtrip.fire) > 0.5*{vdd} && v(trip_since) > 0.2) ? 1m : 0) : (v(trip_again) < 1 ? 10u : 0)
 cagain trip_again 0 1p
 rfired trip_fired 0 1e12
+rheld trip_held 0 1e12
 rsince trip_since 0 1e12
 ragain trip_again 0 1e12
 xtrip trip_node trip_vreset trip_vsource trip_bias_amp trip_bias_oneshot trim0 trim1 trim2 trim3 trip_req 0 vbench 0 pixel
 ctrip_req trip_req 0 100f
 
-.ic v(node)=0.3 v(trip_fired)=0 v(trip_since)=0 v(trip_again)=0
+.ic v(node)=0.3 v(trip_fired)=0 v(trip_since)=0 v(trip_again)=0 v(trip_held)={trip_level-6m}
 .include benches/initial_state.spice
 .ic v(xtrip.pulse)=0 v(xtrip.pulse_b)={vdd} v(xtrip.fire)=0 v(trip_req)=0
 .ic v(xtrip.xoneshot.state_b)={vdd}

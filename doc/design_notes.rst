@@ -573,8 +573,9 @@ At 10 nA the node climbs 0.05 mV/ns, so an error of 0.1 mV in the trip moves the
 0.026 mV (tt) to 0.044 mV (ss_cold) above its DC trip (review case R17): the
 amplifier lags a ramp by a fixed time, so the reference read late by that time
 times the slope, and the 10 nA dead time read 0.5 to 0.9 ns short. The copy's
-source now climbs at 0.5 mV/us over its last 1.5 mV until the copy fires, steps
-back 1.2 mV and climbs again at 0.25 mV/us. The second crossing is the reference.
+source now climbs at 0.5 mV/us from 4 mV under the array's trip level until the
+copy fires, steps back to 0.6 mV under the level where it fired and climbs again
+at 0.25 mV/us. The second crossing is the reference.
 Since the lag is proportional to the slope, the second crossing's own lag equals
 the difference between the two crossings, which the bench prints as
 ``trip_resolution_mv`` and, divided by the node's slope just under the trip at
@@ -770,17 +771,17 @@ and 14 uA at tt, which is why firebar and fire are the slow nodes there.
 Current feedback into the node
 ------------------------------
 
-Three attempts this time, each on the chain as built, added a current from vdd
+Three further attempts, each on the chain as built, added a current from vdd
 into the node that the amplifier turns on as the node nears the trip. Unlike the
 capacitor, a current keeps pushing the node for as long as it flows, and it
 needs no swing of fire. The figures are own runs of the schematic blocks with
-the drawn wiring added as capacitors (the table above, the node 12 fF, the
-one-shot's nets 1.8 to 17 fF as extracted): one spike at ss_cold from the node
-started 2, 10 and 30 mV under the static trip at 10 nA, 200 nA and 1 uA, with the
-trip from a DC sweep of the same schematic. The rate ratio is the charge of one
-period at 10 nA over that at 1 uA, code 8; the node current is taken with no
-input at 30 mV under the trip at ff_hot, the top level of the leakage bench; and
-the power at 100 nA at tt. On the present design these runs give 6.79 ns at
+the drawn wiring added as capacitors (the table above, the node 12 fF and the
+one-shot's nets 1.8 to 17 fF as extracted). Each dead time is one spike at
+ss_cold, with the node started 2, 10 and 30 mV under the static trip at 10 nA,
+200 nA and 1 uA and the trip taken from a DC sweep of the same schematic. The
+rate ratio is the charge of one period at 10 nA over that at 1 uA at code 8. The
+node current is taken with no input at 30 mV under the trip at ff_hot, the top
+level of the leakage bench, and the power at 100 nA at tt. On the present design these runs give 6.79 ns at
 10 nA, against 6.13 ns for the same deck on the extracted pixel and 6.00 ns from
 the spiking bench, so they read about 0.7 ns long at 10 nA and 0.2 to 0.3 ns long
 at 200 nA and 1 uA. Dead times are in ns, with the three segments at 10 nA
@@ -882,36 +883,65 @@ Two resizings were also run: a 0.15/1 um sense load gave 5.72 ns at 10 nA and
 2.66 uW, and twice the current in the first stage and the sense stage gave 5.03
 (3.23, 0.32, 1.49) ns at 10 nA, 4.22 ns at 200 nA and 3.38 ns at 1 uA for 4.20 uW.
 
+Local capacitive loop in the amplifier
+--------------------------------------
+
+A review of the attempts above (cases G1 to G5 in the design review) found a
+fourth candidate: a 2 fF MIM from firebar to amp, which closes a capacitive loop
+amp, sense, firebar and back to amp, so that the first three stages regenerate on
+their own small nets before fire moves, with no DC hysteresis. In the runs with
+the drawn wiring it cut the 10 nA dead time at ss_cold from 6.79 to about 3.0 ns
+measured from a held copy, with a rate ratio of 0.939 and 1.84 uW. On the bare
+schematic through the spiking bench (``signoff sim ... spiking --schematic``) it
+gave 3.81, 3.12 and 2.89 ns at ss_cold at 10 nA, 200 nA and 1 uA, against 4.73,
+3.32 and 2.49 ns as built.
+
+It was not adopted. The loop regenerates whenever the stages sit in their high
+gain region, so a held copy fires below the DC trip, and how far below depends on
+how fast the node approaches: 0.6 to 0.9 mV at ss_cold, and 1.75 mV at tt on a
+0.25 mV/us ramp, with 0.029 mV (0.54 ns at 10 nA) between the two ramps of the
+spiking bench. At tt the free node at 10 nA (50 mV/us) passed that level and fired
+8.5 ns later, a dead time of 9.08 ns against 2.37 ns as built on the same bare
+schematic. This is the fold of the old latch again, in a capacitive form. The first
+run of the new reference also showed that such a copy can fire while its node is
+still on the fast approach, so the reference's slow ramp now starts 4 mV under the
+array's trip level and its second ramp starts just under the level of the first
+crossing.
+
 What bounds the chain at ss_cold
 --------------------------------
 
-With the node free, the feedback capacitor closes a loop of the four stages with
-a gain of about 34000 x 6/212 = 970 (212 fF is the node near the trip, from the
-noise bench). A loop of four poles with the time constants of the table grows as
-e to the pt, with the product of (1 + p tau) over the stages equal to the loop
-gain: p is 1.75 per ns at ss_cold and 2.6 per ns at tt. The extracted runs take
-4.25 ns from the trip to fire at ss_cold and 1.98 ns at tt, about 7 and 5 of
-these growth times, the time for the loop to grow from the node's small start to
-fire's half supply. A budget of 1.6 ns at ss_cold needs p near 4.7 per ns, every
-time constant about 2.7 times shorter. At the same loads that is 2.7 times the gm
-in every stage. The first stage's energy per spike goes as its trip current
-times the node's span over which it conducts (its current falls by e every 55 to
-70 mV), so its 0.78 uW at 100 nA and tt, the sense stage's 0.42 uW and the
-buffers' 0.15 uW would grow to about 3.6 uW, where row 6 allows 2 uW for the
-whole pixel. Twice the current in the first two stages gave 4.20 uW and still
-5.0 ns in the schematic runs above.
+A first version of this section took the growth rate of the four-stage loop from
+the time constants of the table above and found 1.75 per ns at ss_cold. The review
+showed that this counts the Miller part at the stages' DC gain, where at the
+growth rate each next stage's gain is near one (case G1). A transient of the
+amplifier at its trip with the node free and a 10 aC kick grows at 3.05 per ns at
+ss_cold and 4.27 per ns at tt, so the 4.25 ns from the trip to fire at 10 nA is
+about 13 growth times: regeneration does not set it.
 
-A current fed back into the node escapes this bound only where it turns on
-before the chain has swung, which means a signal early in the chain. The earliest
-one, amp, falls gradually, so the charge that the feedback supplies depends on the
-input and row 2 fails (attempt 2). A node-referred turn-on sharp enough to keep
-the input-dependent charge under about 1 fC needs a gain of several hundred
-ahead of the feedback device, and the chain reaches that only at firebar, 5 to
-10 ns into its group delay (attempt 1). We see no sizing or feedback on this chain
-that meets 3 ns at ss_cold within rows 2, 5 and 6, and the row stays open with the
-figures of the spiking bench. What would meet it is a faster gain chain for the
-same energy, for example a trip comparator biased only while the node is within
-a few millivolts of its trip, or a budget of about 4 uW.
+The lag does. At 10 nA, when the node crosses the trip, firebar is at 0.90 V
+against its static 0.59 V and falls at about 50 mV/ns, and fire does not move
+until 2.75 ns after the crossing, so the feedback capacitor acts late (case G2).
+At ss_cold the two buffers draw only 2.6 and 3.2 uA at their thresholds, because
+their threshold voltages add up to nearly the 1.14 V supply, and firebar and fire
+carry 33 and 29 fF with their Miller parts; at tt the same nodes are about twice
+as fast. At 200 nA and 1 uA the node runs ahead of amp and sense, and their lag is
+set by the first two stages' bias currents, which are much the same at every
+corner (case G3). Twice the current in the first stage brought 200 nA and 1 uA to
+2.89 and 3.27 ns (schematic with wiring, from the DC trip) for 2.31 uW at 100 nA,
+where row 6 allows 2 uW, and the first stage's energy per spike grows with its
+trip current because its input conducts over the last 55 to 70 mV of every ramp.
+Faster buffers at ss_cold alone would bring the 10 nA case down but not 200 nA and
+1 uA. The reset's segment can lose about 0.55 ns with twice the width ramp's current
+(case G4), which was not taken because its drift at ss_hot and code 15 was not run.
+
+We see no change of this chain that meets 3 ns at ss_cold at all three currents
+within rows 2, 5 and 6: what moves the 10 nA case (a feedback taken early in the
+chain, a local loop) makes the charge or the trip depend on the input, and what
+moves 200 nA and 1 uA costs first-stage current beyond row 6. The row stays open
+with the figures of the spiking bench. A trip comparator biased only while the
+node is within a few millivolts of its trip, or a budget of about 2.5 uW, would be
+the next step.
 
 Drawn one-shot core
 -------------------

@@ -21,9 +21,14 @@ chain on the servoed source line was then read as built by one more reviewer who
 had no part in it, with operating points, DC sweeps and AC impedances of the
 schematic hillock and short transients of the pixel at ss_cold, and the trip
 reference's lag in a CI run's own waveforms (R17 to R20). The reference and the
-comments were mended; the candidates of R18 and two other current feedbacks were
-tried and none met the dead time with rows 2, 5 and 6 (design notes), so the chain
-was not changed and not drawn again. The plan was changed as each fix says; no
+comments were mended, and the candidates of R18 and two other current feedbacks
+were tried. One more reviewer who had no part in them read those attempts and the
+bound that the design notes drew from them, with the same schematic runs and
+transients of its own, and found the bound's reasoning wrong and a fourth
+candidate (cases G1 to G5). A further reviewer read that candidate, a local
+capacitive loop in the amplifier, before it was drawn (cases H1 onwards). None met
+the dead time with rows 2, 5 and 6 (design notes), so the chain was not changed
+and not drawn again. The plan was changed as each fix says; no
 limit was eased.
 
 The last column names what covers each case. Bench names are those of
@@ -409,3 +414,51 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
        falling by e every 55 to 70 mV, 0.26 V under the source).
      - reading of ``circuits/hillock.spice``, ``circuits/trim_bank.spice`` and
        the design notes.
+   * - G1
+     - The bound took the four-stage loop's growth rate from time constants that
+       hold the Miller part at the stages' DC gain: 1.75 per ns at ss_cold. A
+       transient of the amplifier at its trip with the node free and a 10 aC
+       kick grows at 3.05 per ns at ss_cold and 4.27 per ns at tt, so the
+       4.25 ns from the trip to fire is about 13 growth times, not 7.
+     - serious
+     - The bound was taken again from the lag of each stage, not from
+       regeneration.
+     - design notes, what bounds the chain at ss_cold.
+   * - G2
+     - At 10 nA the delay is the buffers' lag: at the trip crossing firebar is
+       at 0.90 V against its static 0.59 V and falls at about 50 mV/ns, and fire
+       does not move until 2.75 ns later. A 2 fF MIM from firebar to amp cut the
+       10 nA dead time at ss_cold from 6.79 to about 3.0 ns in the runs with
+       wiring.
+     - serious
+     - The capacitor was run through the spiking bench on the schematic and not
+       adopted: its held copy fires below the DC trip by an amount that depends
+       on the approach (1.75 mV at tt), and at tt the free node fired 8.5 ns after
+       passing that level (9.08 ns against 2.37 ns as built). The reference's
+       ramps were widened so that such a copy cannot fire on the fast approach.
+     - design notes, local capacitive loop; spiking bench (``signoff sim ...
+       spiking --schematic`` at tt and ss_cold with the capacitor, not in CI).
+   * - G3
+     - The power argument scaled every stage by 2.7, where at ss_cold only the
+       buffers are slow and they draw 0.15 uW; at 200 nA and 1 uA the limit is
+       the lag of amp and sense, set by their bias current at every corner.
+     - minor
+     - The bound was restated for the first two stages: twice the first stage's
+       current gave 2.89 and 3.27 ns at 200 nA and 1 uA for 2.31 uW.
+     - design notes, what bounds the chain at ss_cold.
+   * - G4
+     - The reset segment is set by the pulse, not the switch: twice the width
+       ramp's current took it from 1.49 to 0.94 ns at ss_cold with the node
+       inside 10 mV at the switch's opening; a 6 um switch changed nothing.
+     - minor
+     - Not taken: the drift at ss_hot and code 15 was not run, and the first
+       segment alone misses the row.
+     - design notes, what bounds the chain at ss_cold; no run in CI.
+   * - G5
+     - A held copy of an amplifier with an internal capacitive loop fires below
+       the DC trip at any ramp rate, so a DC trip would read such a design's dead
+       time short by up to 0.73 ns at 200 nA.
+     - minor
+     - The spiking bench keeps the held copy as its reference, and prints the
+       difference between its two ramps.
+     - spiking bench, ``trip_resolution_mv``.

@@ -83,7 +83,7 @@ make yield         # trim yield on the model, doc/trim_yield.csv and .png
 make datasheet     # doc/datasheet.rst and its plots, from the last make and make yield
 ```
 
-`.ci/run` installs make where it is missing and the Python packages (`make deps`), builds the co-simulation, the model and the layout, runs `make test`, then `signoff run` on each configuration, and prints `signoff/pending`. The sign-off runs the controller's flow and testbench as command benches of its own. `signoff/keenspike.toml` holds every row of the specification and simulates the extracted pixel; `signoff/pixel_layout.toml` (kind analog) holds the pixel's DRC, LVS, area and the wiring of the amplifier's and the one-shot's nets. Two decks serve design work and judge no row: `benches/power.sp` splits the supply power at 100 nA by block on the schematic (`signoff sim signoff/keenspike.toml power --corner tt --schematic`), and `benches/reset_level.sp` prints the node's level at the reset switch's opening and the charge at codes 0 and 15.
+`.ci/run` installs make where it is missing and the Python packages (`make deps`), builds the co-simulation, the model and the layout, runs `make test`, then `signoff run` on each configuration side by side, each into its own log (`build/signoff/NAME.log`, printed when both have ended), and prints `signoff/pending`. The sign-off runs the controller's flow and testbench as command benches of its own. `signoff/keenspike.toml` holds every row of the specification and simulates the extracted pixel; `signoff/pixel_layout.toml` (kind analog) holds the pixel's DRC, LVS, area and the wiring of the amplifier's and the one-shot's nets. `benches/noise.sp` estimates the charge noise per spike from `.noise` (a project row holds it under 1% of 60 fC). Two decks serve design work and judge no row: `benches/power.sp` splits the supply power at 100 nA by block on the schematic (`signoff sim signoff/keenspike.toml power --corner tt --schematic`), and `benches/reset_level.sp` prints the node's level at the reset switch's opening and the charge at codes 0 and 15.
 
 Tools expected on the machine: ngspice 45 with XSPICE and the Icarus co-simulation library (d_cosim, ivlng), OpenVAF, Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and Netgen (used by `signoff` for extraction and LVS), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (slang front end), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make, and Python 3.11 with pip.
 
