@@ -195,7 +195,6 @@ def trip_voltage(node_sweep, fire_sweep, vdd):
     return float(rising[0])
 
 
-
 def ramp_trips(t, node, fire, vdd, window=100e-9):
     """Node voltage at each rising crossing of vdd/2 by fire, for a held node
     that ramps up between steps down.
