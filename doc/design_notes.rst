@@ -902,7 +902,12 @@ how fast the node approaches: 0.6 to 0.9 mV at ss_cold, and 1.75 mV at tt on a
 0.25 mV/us ramp, with 0.029 mV (0.54 ns at 10 nA) between the two ramps of the
 spiking bench. At tt the free node at 10 nA (50 mV/us) passed that level and fired
 8.5 ns later, a dead time of 9.08 ns against 2.37 ns as built on the same bare
-schematic. This is the fold of the old latch again, in a capacitive form. The first
+schematic. This is the fold of the old latch again, in a capacitive form. It could not
+have been drawn either: a trial drawing with the plate over the core's channel
+and the shortest legal path from the top plate down to amp's track put 2.13 fF of
+wiring on amp against the 1.5 fF that ``signoff/pixel_layout.toml`` holds it to
+(the kit's 1.15 um MIM alone puts 0.28 fF on its top plate), with DRC and LVS
+clean. The first
 run of the new reference also showed that such a copy can fire while its node is
 still on the fast approach, so the reference's slow ramp now starts 4 mV under the
 array's trip level and its second ramp starts just under the level of the first
