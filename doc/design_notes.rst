@@ -896,13 +896,17 @@ schematic through the spiking bench (``signoff sim ... spiking --schematic``) it
 gave 3.81, 3.12 and 2.89 ns at ss_cold at 10 nA, 200 nA and 1 uA, against 4.73,
 3.32 and 2.49 ns as built.
 
-It was not adopted. The loop regenerates whenever the stages sit in their high
+It was not adopted, and a review of it on the schematic at five corners (cases H1
+to H8) showed why. The loop regenerates whenever the stages sit in their high
 gain region, so a held copy fires below the DC trip, and how far below depends on
 how fast the node approaches: 0.6 to 0.9 mV at ss_cold, and 1.75 mV at tt on a
 0.25 mV/us ramp, with 0.029 mV (0.54 ns at 10 nA) between the two ramps of the
 spiking bench. At tt the free node at 10 nA (50 mV/us) passed that level and fired
 8.5 ns later, a dead time of 9.08 ns against 2.37 ns as built on the same bare
-schematic. This is the fold of the old latch again, in a capacitive form. It could not
+schematic. At tt, ss_hot, ff_cold and ff_hot a node held 1.5 to 2.4 mV under the
+DC trip makes the amplifier oscillate, at 1 uA the loop is 0.3 to 0.4 ns slower,
+and one start-up case at ff_hot stopped with "timestep too small". This is the
+fold of the old latch again, in a capacitive form. It could not
 have been drawn either: a trial drawing with the plate over the core's channel
 and the shortest legal path from the top plate down to amp's track put 2.13 fF of
 wiring on amp against the 1.5 fF that ``signoff/pixel_layout.toml`` holds it to

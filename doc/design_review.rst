@@ -26,7 +26,8 @@ were tried. One more reviewer who had no part in them read those attempts and th
 bound that the design notes drew from them, with the same schematic runs and
 transients of its own, and found the bound's reasoning wrong and a fourth
 candidate (cases G1 to G5). A further reviewer read that candidate, a local
-capacitive loop in the amplifier, before it was drawn (cases H1 onwards). None met
+capacitive loop in the amplifier, before it was drawn, on the schematic at five
+corners (cases H1 to H8). None met
 the dead time with rows 2, 5 and 6 (design notes), so the chain was not changed
 and not drawn again. The plan was changed as each fix says; no
 limit was eased.
@@ -462,3 +463,59 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
      - The spiking bench keeps the held copy as its reference, and prints the
        difference between its two ramps.
      - spiking bench, ``trip_resolution_mv``.
+   * - H1
+     - With the local loop the held copy fires 1.5 to 2.4 mV under the DC trip at
+       tt, ss_hot, ff_cold and ff_hot and, stepped back to 1.2 mV under the DC
+       trip, fires again every 5 to 9 ns, so the spiking bench measures no trip
+       there.
+     - serious
+     - The local loop was not adopted. The reference's ramps now start 4 mV under
+       the trip level and restart under the first crossing.
+     - spiking bench on the schematic with the loop (own runs, not in CI);
+       design notes, local capacitive loop.
+   * - H2
+     - At tt a node held 1.6 mV under the trip level makes the amplifier
+       oscillate (86 fire edges at 6.9 ns in 0.6 us); at 2.2 mV it is stable. The
+       DC trip is no longer a stable operating point.
+     - serious
+     - Not adopted, as H1.
+     - own hold decks of four pixels at fixed node levels (not in CI).
+   * - H3
+     - At tt and 10 nA the dead time from the level where a held node fires is
+       4.83 ns or more, against 2.37 ns as built: the node waits in a slowly
+       growing instability before fire moves.
+     - serious
+     - Not adopted, as H1.
+     - spiking bench on the schematic, spike by spike (not in CI).
+   * - H4
+     - At 1 uA the loop is slower: 2.89 against 2.49 ns at ss_cold and 2.73 to
+       3.02 against 2.57 ns at ss_hot, with the lost time up by 0.3 to 0.4 ns.
+     - serious
+     - Not adopted, as H1.
+     - spiking bench on the schematic (not in CI).
+   * - H5
+     - One start-up case at ff_hot (1 uA, node at vdd, latch at 0) stopped with
+       "timestep too small" during the supply ramp; as built all eight pass.
+     - serious
+     - Not adopted, as H1.
+     - startup bench on the schematic at ff_hot (not in CI).
+   * - H6
+     - The .noise estimate with the loop is taken at a DC trip that H2 shows is
+       unstable, so its figure (0.11%) is not valid.
+     - minor
+     - Not adopted; as built the estimate is taken at a stable trip.
+     - noise bench.
+   * - H7
+     - Edges per spike, rate ratio, leakage, power and drift with the loop:
+       2 edges at every corner, rate ratio 0.957 to 0.970, 8.4 pA, 1.76 uW,
+       2.73% drift at tt on the schematic.
+     - none found
+     - None.
+     - spiking, leakage, events and drift benches on the schematic (not in CI).
+   * - H8
+     - The bench finds a copy that fires repeatedly only through its count of
+       ramps.
+     - minor
+     - The count is checked, and the message names it; a copy that fires on
+       the approach is read through the printed resolution.
+     - spiking bench, ``tests/test_measure.py`` (ramp trips).
