@@ -48,7 +48,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every 
 | (a) Dead time, stretch | at most 2 ns | 5.12 ns | ss_cold | extracted | missed |
 | (b) Charge spread before trim, stretch | sigma/mean at most 3% | 3.1% over 30 samples | tt | extracted | missed |
 
-The dead time runs from the node's first rising crossing of the static trip, taken in the same deck from a second extracted pixel whose node a source holds and ramps at 0.25 mV/us near the trip; the bench prints the reference's resolution (at most 0.003 mV, 0.06 ns at 10 nA). The earlier reference, ramped at 5 mV/us, read 0.03 to 0.04 mV late and so the 10 nA dead time up to 0.9 ns short. At ss_cold and 10 nA the dead time splits into TRIPFIRE ns from the trip to fire, FIRESWITCH ns from fire to the reset switch on and SWITCHSETTLED ns until the switch is off with the node settled. The design notes give the loads of the timing chain at its trip, three attempts with current feedback into the node, and the bound that keeps 3 ns at ss_cold out of reach within the power, leakage and rate rows. The first-stage current comes from the hillock block bench on the schematic.
+The dead time runs from the node's first rising crossing of the static trip, taken in the same deck from a second extracted pixel whose node a source holds and ramps at 0.25 mV/us near the trip; the bench prints the reference's resolution (at most 0.003 mV, 0.06 ns at 10 nA). The earlier reference, ramped at 5 mV/us, read 0.03 to 0.04 mV late and so the 10 nA dead time up to 0.9 ns short. At ss_cold and 10 nA the dead time splits into 4.25 ns from the trip to fire, 0.31 ns from fire to the reset switch on and 1.44 ns until the switch is off with the node settled. The design notes give the loads of the timing chain at its trip, three attempts with current feedback into the node, and the bound that keeps 3 ns at ss_cold out of reach within the power, leakage and rate rows. The first-stage current comes from the hillock block bench on the schematic.
 
 The charge noise per spike is an estimate from `.noise` (ngspice's devices are silent in transient): the first stage's input-referred noise over its bandwidth at the static trip, on the extracted node's capacitance, with the node's kT/C at the reset.
 
