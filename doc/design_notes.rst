@@ -267,6 +267,17 @@ from 1 to 20 ns, at the amplifier's sense stage switching after a large step.
 We kept the stepping that has passed every full run. The controller's code is
 read when done rises; the RTL holds it afterwards.
 
+A clean-clone CI run with the model, the flow and the drawn pixel took 37.5
+minutes on 8 cores (191 CPU minutes). The sign-off starts its runs in the order
+of the locked rows, so the co-simulation, about 10 minutes on its own, started
+only once the spiking, startup and 30 trim runs had passed through, and the drawn
+pixel's configuration ran after the specification's. ``.ci/run`` now runs the
+two configurations side by side, and the spiking bench's 10 nA run is 13 us
+instead of 17 us, since the trip copy's two ramps now end by about 11 us. The
+clean-clone CI run of commit efacd1a took 24.9 minutes: the specification's
+benches 19.1 minutes and its three planted faults 5.4 minutes, with the drawn
+pixel's checks beside them.
+
 One-shot and handshake
 ----------------------
 
@@ -581,7 +592,7 @@ the difference between the two crossings, which the bench prints as
 ``trip_resolution_mv`` and, divided by the node's slope just under the trip at
 10 nA, as ``trip_resolution_10na_ns``. With the new reference the spiking bench
 (``signoff sim ... spiking`` at each corner, extracted, circuits of commit
-7e4f5b2) reads:
+7e4f5b2; the clean-clone CI run of commit efacd1a gave the same figures) reads:
 
 .. list-table::
    :header-rows: 1

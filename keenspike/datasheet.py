@@ -92,7 +92,7 @@ def noise_table(folder):
         missing = [name for name in names if name not in figures]
         if missing:
             raise RuntimeError(f"the noise bench at {corner} printed no {', '.join(missing)}")
-        body.append([corner, *(f"{figures[name]:.3g}" for name in names)])
+        body.append([corner, *(f"{figures[name]:.0f}" for name in names[:-1]), f"{figures[names[-1]]:.2f}"])
     return rst_table(["Corner", "Trip noise (uV rms)", "Trip noise (e rms)", "Reset kT/C (e rms)",
                       "Charge noise (e rms)", "Of 60 fC (%)"], body)
 

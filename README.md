@@ -23,7 +23,7 @@ The layout (drawn by `layout/pixel.py` with the kit's PCells) has the transistor
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the clean-clone `.ci/run` of commit 5eea8b4 (12.1 minutes on 8 cores, with an empty HOME and the clone under a path with capitals), on the extracted layout (capacitance only) unless the row says otherwise; the datasheet is made from that run. It ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending), caught all four planted faults, and ended SIGNOFF PASS for `signoff/pixel_layout.toml`.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with its source, the plots and the trim yield; `make datasheet` writes it from the last whole sign-off and the yield records. The table below gives the worst figure of each row from the clean-clone `.ci/run` of commit efacd1a (24.9 minutes on 8 cores, with an empty HOME and the clone under a path with capitals), on the extracted layout (capacitance only) unless the row says otherwise; the datasheet is made from that run. It ended SIGNOFF OPEN for the specification's rows (the dead time alone is pending), caught all four planted faults, and ended SIGNOFF PASS for `signoff/pixel_layout.toml`.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every 
 | Amplifier edges per spike at 10 nA, 200 nA and 1 uA | exactly 2 | 2 | every corner | extracted | met |
 | First-stage current just under the trip (2.8 uA design) | 2.24 to 3.36 uA | 2.50 to 2.98 uA | ss_cold to ff_cold | schematic | met |
 | First event after the supply ramp | at most 1 us | 0.65 us | ss_hot | extracted | met |
-| 1. Dead time, worst of 10 nA, 200 nA and 1 uA | at most 3 ns | 5.12 ns (3.68 ns at tt) | ss_cold | extracted | open, missed at every corner |
+| 1. Dead time, worst of 10 nA, 200 nA and 1 uA | at most 3 ns | 6.00 ns (3.71 ns at tt) | ss_cold | extracted | open, missed at every corner |
 | 2. Rate at 1 uA over 100 times the rate at 10 nA | 0.92 to 1.08 | 0.949 | ss_hot | extracted | met |
 | 3. Trimmed charge per spike, ten samples a corner | 58.2 to 61.8 fC | 58.85 to 61.07 fC | tt, ss_cold, ff_hot | extracted, code from the model | met |
 | 3. Controller's code less the model's | -1 to 1 | 0 | tt | extracted and RTL | met |
@@ -43,9 +43,10 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every 
 | 7. Model rate at 100 nA against the transistors | within 3% | -0.10% | ss_hot | model against extracted | met |
 | Mean trim step over the charge at code 8 | 3 to 5% | 3.10% | ff_hot | model fit | met |
 | Trim groups against their binary weights | at most 15% | 5.8% | ff_cold | model fit | met |
+| Charge noise per spike over 60 fC | at most 1% | 0.27% (1020 e rms) | ss_hot | estimate from .noise | met |
 | Controller's bench and reset test | no failure, 100 checks | 0 of 326 | | RTL | met |
 | Controller's flow at 50 MHz, slow and fast, 5% derate | no negative slack, no violation | setup 4.51 ns, hold 0.073 ns, 0 violations | | routed controller | met |
-| (a) Dead time, stretch | at most 2 ns | 5.12 ns | ss_cold | extracted | missed |
+| (a) Dead time, stretch | at most 2 ns | 6.00 ns | ss_cold | extracted | missed |
 | (b) Charge spread before trim, stretch | sigma/mean at most 3% | 3.1% over 30 samples | tt | extracted | missed |
 
 The dead time runs from the node's first rising crossing of the static trip, taken in the same deck from a second extracted pixel whose node a source holds and ramps at 0.25 mV/us near the trip; the bench prints the reference's resolution (at most 0.003 mV, 0.06 ns at 10 nA). The earlier reference, ramped at 5 mV/us, read 0.03 to 0.04 mV late and so the 10 nA dead time up to 0.9 ns short. At ss_cold and 10 nA the dead time splits into 4.25 ns from the trip to fire, 0.31 ns from fire to the reset switch on and 1.44 ns until the switch is off with the node settled. The design notes give the loads of the timing chain at its trip, three attempts with current feedback into the node, and the bound that keeps 3 ns at ss_cold out of reach within the power, leakage and rate rows. The first-stage current comes from the hillock block bench on the schematic.
