@@ -61,7 +61,7 @@ The trim, drift and co-simulation benches fit the model to each sample's own tra
 
 ### Trim yield
 
-`make yield` runs the trim bench's ten mismatch samples at tt, ss_cold and ff_hot, draws 100 model pixels a corner from their mean and covariance, and lets the controller (RTL through d_cosim) trim each one. In the run recorded in `doc/trim_yield.csv` (the circuits of commit e58e0c3), all 300 draws landed within 3% of 60 fC (58.71 to 61.34 fC); the controller's code equalled the Python search's in 289 of 300 draws, and in the other 11 (ss_cold and ff_hot) it took the code one above, with 60.85 to 61.34 fC; those draws were not examined one by one for ties between windows.
+`make yield` runs the trim bench's ten mismatch samples at tt, ss_cold and ff_hot, draws 100 model pixels a corner from their mean and covariance, and lets the controller (RTL through d_cosim) trim each one. In the run recorded in `doc/trim_yield.csv` (the circuits of commit e58e0c3), all 300 draws landed within 3% of 60 fC (58.71 to 61.34 fC); the controller's code equalled the Python search's in 289 of 300 draws, and in the other 11 (ss_cold and ff_hot) it took the code one above, with 60.85 to 61.34 fC; those draws were not examined one by one for ties between windows. `make yield` was run again on the netlists of commit 7e4f5b2 (the circuits of f63e06a differ only in comments), with each draw's controller copied beside its deck, and wrote the same records line for line.
 
 ## Sign-off
 
