@@ -10,8 +10,8 @@ spiking: trip, dead time, rate linearity and amplifier edges at code 8
 * holds the node, so neither the feedback kick nor the reset moves it, and fire's
 * rise marks the static trip of the same drawn pixel, late by the amplifier's own
 * lag times the ramp's slope. The source climbs at 5 mV/us to 4 mV under the
-* array's trip level and then at 0.5 mV/us until the copy fires. A held copy of
-* that level sets the second ramp, which starts 0.6 mV under it and climbs at
+* array's trip level and then at 0.5 mV/us until the copy fires. The level where
+* it fired is sampled, and the second ramp starts 0.6 mV under it and climbs at
 * 0.25 mV/us until the copy fires again. The lag is proportional to the slope, so
 * the second crossing is the reference and its lag equals the difference between
 * the two. Finally the node drops 0.1 V over about 70 ns, so that the copy stays
