@@ -273,7 +273,11 @@ of the locked rows, so the co-simulation, about 10 minutes on its own, started
 only once the spiking, startup and 30 trim runs had passed through, and the drawn
 pixel's configuration ran after the specification's. ``.ci/run`` now runs the
 two configurations side by side, and the spiking bench's 10 nA run is 13 us
-instead of 17 us, since the trip copy's two ramps now end by about 11 us. The
+instead of 17 us, since the trip copy's two ramps now end by about 11 us. A
+10 us run with the node started at 0.5 V instead of 0.3 V moved the 10 nA period
+by 0.23% at ff_hot (6303.6 against 6318.1 ns) and the rate ratio from 0.9597 to
+0.9573: the first period then starts about 1 us after the operating point, before
+the node's surroundings have settled, so the node still starts at 0.3 V. The
 clean-clone CI run of commit efacd1a took 24.9 minutes: the specification's
 benches 19.1 minutes and its three planted faults 5.4 minutes, with the drawn
 pixel's checks beside them.
