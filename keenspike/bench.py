@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from keenspike import measure, waveform
+from keenspike import measure, search, waveform
 
 NODE = "v(node)"
 FIRE = "v(xpixel.fire)"
@@ -235,10 +235,27 @@ def events():
         report("events_per_spike", worst)
 
         if current == 100e-9:
-            period = measure.mean_period(rises, skip=0)
-            report("charge_fc", measure.charge_per_spike(current, period) * 1e15)
-            power = measure.average_power(data["time"], -data[SUPPLY], vdd, rises[0], rises[-1])
-            report("power_uw", power * 1e6)
+            report("charge_fc", charge_at_100na(rises))
+
+    # The deck's walk from code 8 towards 60 fC, code 8 being the run above.
+    folder = Path(environment("SIGNOFF_DIR"))
+    runs = {8: folder / "events_100n.txt"}
+    for path in folder.glob("events_100n_code*.txt"):
+        runs[int(path.stem.removeprefix("events_100n_code"))] = path
+    records = {code: waveform.load(path, [PULSE, SUPPLY]) for code, path in runs.items()}
+    rises = {code: pulse_rises(data, vdd) for code, data in records.items()}
+    charges = {code: charge_at_100na(times) for code, times in rises.items()}
+    code = search.nearest_measured_code(charges)
+    report("power_code", code)
+    report("power_charge_fc", charges[code])
+
+    data, times = records[code], rises[code]
+    power = measure.average_power(data["time"], -data[SUPPLY], vdd, times[0], times[-1])
+    report("power_uw", power * 1e6)
+
+
+def charge_at_100na(rises):
+    return measure.charge_per_spike(100e-9, measure.mean_period(rises, skip=0)) * 1e15
 
 
 # HANDSHAKES UNDER MISMATCH
@@ -312,7 +329,7 @@ BENCHES = {
     "handshakes": handshakes,
     "startup": startup,
     "leakage": leakage,
-    "spread": spread, "power": power,
+    "spread": spread,
 }
 
 

@@ -98,3 +98,35 @@ def nearest_code(charges_fc, target):
     """Code that sar_search finds on the counts of the given charges."""
     counts = counts_from_charges(charges_fc, target)
     return sar_search(lambda code: int(counts[code]), target)[0]
+
+
+def nearest_measured_code(charges_fc, target_fc=REFERENCE_FC):
+    """Code whose measured charge lies nearest target_fc, the lower code on a tie.
+
+    charges_fc maps each measured code to its charge, which must rise with the
+    code. The measured codes must hold the answer's neighbourhood: two
+    neighbouring codes on either side of target_fc, or code 0 or the top code
+    when target_fc lies beyond it.
+    """
+    if not isinstance(charges_fc, dict) or not charges_fc:
+        raise ValueError("charges_fc must map at least one code to its charge")
+    codes = sorted(charges_fc)
+    for code in codes:
+        if not _integer(code) or not 0 <= code <= TOP_CODE:
+            raise ValueError(f"code must be an integer 0 to {TOP_CODE}, got {code!r}")
+    charges = np.array([charges_fc[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(charges)) or np.any(charges <= 0):
+        raise ValueError("charges must be finite and positive")
+    if not np.isfinite(target_fc) or target_fc <= 0:
+        raise ValueError(f"target_fc must be finite and positive, got {target_fc!r}")
+    if np.any(np.diff(charges) <= 0):
+        raise ValueError("charges do not rise with the code")
+
+    if target_fc <= charges[0] and codes[0] == 0:
+        return 0
+    if target_fc >= charges[-1] and codes[-1] == TOP_CODE:
+        return TOP_CODE
+    for low, high, below, above in zip(codes[:-1], codes[1:], charges[:-1], charges[1:]):
+        if high == low + 1 and below <= target_fc <= above:
+            return high if above - target_fc < target_fc - below else low
+    raise ValueError(f"no two neighbouring measured codes lie on either side of {target_fc} fC")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from keenspike.search import counts_from_charges, nearest_code, sar_search, two_point_fit
+from keenspike.search import counts_from_charges, nearest_code, nearest_measured_code, sar_search, two_point_fit
 
 TARGET = 1024
 STEP_FC = 2.4
@@ -131,3 +131,40 @@ def test_bad_count(count):
 def test_bad_fit(arguments):
     with pytest.raises(ValueError):
         two_point_fit(*arguments)
+
+
+# NEAREST MEASURED CODE
+
+def test_nearest_measured_code_walk_down():
+    charges = {8: 64.92, 7: 62.40, 6: 60.29, 5: 58.10}
+    assert nearest_measured_code(charges) == 6
+    assert nearest_measured_code(dict(reversed(list(charges.items())))) == 6
+
+
+def test_nearest_measured_code_upper_or_lower():
+    assert nearest_measured_code({5: 58.9, 6: 61.2}) == 5
+    assert nearest_measured_code({6: 61.2, 5: 58.9}) == 5
+    assert nearest_measured_code({5: 58.5, 6: 60.9}) == 6
+    assert nearest_measured_code({6: 60.9, 5: 58.5}) == 6
+    assert nearest_measured_code({5: 59.0, 6: 61.0}) == 5
+
+
+def test_nearest_measured_code_ends():
+    assert nearest_measured_code({0: 61.5, 1: 63.9}) == 0
+    assert nearest_measured_code({15: 58.0, 14: 56.1}) == 15
+
+
+@pytest.mark.parametrize("charges", [
+    {},
+    [(6, 60.3)],
+    {8: 64.9, 7: 62.4},
+    {1: 61.5, 2: 63.9},
+    {5: 58.1, 7: 62.4},
+    {5: 58.1, 6: float("nan")},
+    {5: 62.0, 6: 58.0},
+    {5: 58.1, 6.0: 60.3},
+    {16: 58.0, 15: 56.0},
+])
+def test_nearest_measured_code_bad_input(charges):
+    with pytest.raises(ValueError):
+        nearest_measured_code(charges)
