@@ -85,11 +85,11 @@ cack ack vss 2f
 * them equal.
 .subckt replica_stage node amp vbias_amp vsource vdd vss
 xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.28u l=0.13u as=0.095p ad=0.095p ps=1.24u pd=1.24u m=16
-xmnin amp node vsource vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=16
+xmnin amp node vsource vss sg13_lv_nmos w=1.5u l=0.35u as=0.51p ad=0.51p ps=3.68u pd=3.68u m=16
 .ends replica_stage
 
 .subckt replica_sense amp sense vdd vss
-xmsense sense amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=16
+xmsense sense amp vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u m=16
 xmload sense vdd vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=16
 .ends replica_sense
 

@@ -47,8 +47,10 @@ foreach current 100n 1u
       alterparam latch_level=$latch
       reset
       * A stop set before reset does not act, so each run sets its own and deletes it.
+      * With a 1 ns step cap, two runs at ff_cold stopped with "timestep too small"
+      * where the amplifier first fires on the ramp, so the cap is 0.5 ns.
       stop when v(first_event) > 0.5
-      tran 1n 2.5u uic
+      tran 1n 2.5u 0 0.5n uic
       delete all
       wrdata startup_{$current}_node_{$node}_latch_{$latch}.txt v(xpixel.pulse) v(req) v(ack)
     end

@@ -5,11 +5,11 @@
 * which the array servoes so that the stage trips at a fixed node level, so the
 * input can be wide for gm and matching.
 xmstarve amp vbias_amp vdd vdd sg13_lv_pmos w=0.28u l=0.13u as=0.095p ad=0.095p ps=1.24u pd=1.24u ; 2.8 uA from the array's 0.5/0.13 diode at 5 uA, same length so the copy holds at every corner
-xmnin amp node vsource vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; moderately inverted, gm/I 16 to 17 at the trip; 0.5 um2 of gate for matching, less would cost the trim
+xmnin amp node vsource vss sg13_lv_nmos w=1.5u l=0.35u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weakly inverted for a steep current tail under the trip; 0.5 um2 of gate for matching, less would cost the trim
 xmpullup amp pulse_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; returns amp to vdd early in the pulse
 
 * SENSE STAGE
-xmsense sense amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.5 fF of gate on amp
+xmsense sense amp vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; wide, so amp trips high and the stage conducts over less of the ramp
 xmload sense vdd vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; flows only while amp is low; a weaker load slows the trip at every input
 xmsensereset sense pulse vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drops fire early in the pulse, so the feedback's down kick lands while the reset is on
 
