@@ -460,43 +460,60 @@ Speed costs current, and the power row had 5% left, so we split the 100 nA
 power by block before choosing where to spend. ``benches/power.sp`` puts each
 block on a supply source of its own and splits the amplifier and the one-shot by
 their devices' currents, so it runs on the schematic only
-(`signoff sim signoff/keenspike.toml power --corner tt --schematic`). The first
-column is an own run of the same deck on the circuits of commit ce4fef0, the
-second the design as built. Both are schematics without wiring; the extracted
-pixel adds about 0.08 uW.
+(`signoff sim signoff/keenspike.toml power --corner tt --schematic`). The
+columns are own runs of the same deck, at code 8, on the circuits of commits
+ce4fef0, e58e0c3 and 0fa514b and on the design as built (first stage resized for
+the power at the trimmed code, below). All are schematics without wiring; the
+extracted pixel adds about 0.08 uW.
 
 .. list-table::
    :header-rows: 1
 
    * - Block, uW at 100 nA, tt
      - ce4fef0
+     - e58e0c3
+     - 0fa514b
      - As built
    * - First stage (starving device and pull-up)
      - 0.954
      - 0.693
+     - 0.776
+     - 0.679
    * - Sense stage
      - 0.178
      - 0.393
+     - 0.417
+     - 0.381
    * - Buffers
      - 0.083
      - 0.143
+     - 0.151
+     - 0.144
    * - One-shot, without the reset driver
      - 0.119
      - 0.105
+     - 0.111
+     - 0.110
    * - Reset driver
      - 0.044
      - 0.075
+     - 0.078
+     - 0.078
    * - Handshake with the 100 fF req line
      - 0.438
      - 0.370
+     - 0.393
+     - 0.392
    * - Total
      - 1.816
      - 1.779
+     - 1.926
+     - 1.783
 
 The first stage spends half of it. Its input conducts over the last 100 mV or so
 of every ramp, and the 0.15/1 um input of ce4fef0 was in strong inversion, so it
 still drew 45% of its trip current 100 mV under the trip. The req line alone
-takes 0.24 uW. The new input is moderately inverted (gm/I 15.6 at tt and 17.1
+takes 0.24 uW. The 1/0.5 um input of e58e0c3 is moderately inverted (gm/I 15.6 at tt and 17.1
 at ss_cold at the static trip, operating points of the schematic hillock) and
 its current falls by e about every 55 to 70 mV under the trip, which paid for a
 27% higher trip current and a stronger sense stage.
@@ -514,11 +531,12 @@ delays from fire to the switch.
 
 The chain as built:
 
-- The input NMOS (1/0.5 um) has its source on vsource, a line that the array
-  servoes so that the amplifier trips at 0.55 V at every corner, and vreset is
-  0.26 V. In our own DC sweeps of the schematic the static trip sits within
-  0.12 mV of 0.55 V at five corners. The input is moderately inverted (gm/I 16
-  to 17 at the trip), with about three times the gate area of the old input.
+- The input NMOS (1/0.5 um when the chain was built, 1.5/0.35 um since the
+  power fix below) has its source on vsource, a line that the array servoes so
+  that the amplifier trips at 0.55 V at every corner, and vreset is 0.26 V. In
+  our own DC sweeps of the schematic the static trip sits within 0.12 mV of
+  0.55 V at five corners. The 1/0.5 um input was moderately inverted (gm/I 16 to
+  17 at the trip), with about three times the gate area of the old input.
 - With vreset fixed, the off switch always has its gate 0.26 V under its source,
   and the leakage bench reads 6.4 pA at ff 70 C with a 4 um switch.
 - The first stage carries 2.8 uA. The sense stage has no cascode and a 0.15/2 um
@@ -1002,4 +1020,120 @@ amplifier's energy per spike grows with the node's capacitance, the spike rate
 with a smaller charge, so the power goes as one over the swing. As built, the
 swing is 0.29 V, the units 2.25 um and the feedback capacitor 6 fF: 64.9 fC and
 1.98 uW at tt, and a step of 3.10% at ff_hot. All three sit within 2% of their
-limits.
+limits. The power figure was taken at code 8 and missed at the trimmed code
+(next section).
+
+Power at the trimmed code
+-------------------------
+
+The power row was closed at code 8, where the typical pixel is untrimmed at
+64.9 fC and fires 7.7% less often than a trimmed pixel. The trim sets every
+pixel near 60 fC, so the row binds at the code nearest 60 fC. On the extracted
+pixel of commit 0fa514b at tt that is code 6 (60.29 fC), and the pixel took
+2.036 uW there against 1.982 uW at code 8. The events bench now walks from
+code 8 towards 60 fC at 100 nA and takes the power at the nearer of the two
+codes on either side of it.
+
+Most of the power does not depend on the rate. Per spike at code 6 the supply
+gave 1023 fC (own run of the extracted pixel): 379 fC through the starving
+device, 205 fC through the sense PMOS, 53 fC through the first buffer's PMOS and
+134 fC through the req driver, of which the 100 fF line takes 120 fC. The first
+stage draws its current while the node approaches the trip, still 24% of its
+trip current 100 mV under it, and the sense stage conducts into its load over
+the last 20 mV, up to 9 uA at the trip. Both scale with the node's capacitance
+over the spike's charge, not with the rate.
+
+Attempts, each an own run of the extracted netlist of commit 0fa514b with the
+device sizes edited and the layout not redrawn: power at code 6 and 100 nA at tt
+(with the charge where it moved), and the worst dead time of the spiking bench
+at tt and ss_cold. A dead time that grows by more than a tenth at any corner is
+not taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Power (uW)
+     - Dead time tt (ns)
+     - Dead time ss_cold (ns)
+   * - None
+     - 2.035
+     - 3.71
+     - 6.00
+   * - Sense load 0.15/3 um, and 0.15/4 um
+     - 1.826, 1.725
+     - not run
+     - 6.71, 7.33
+   * - Sense load 0.15/2.3 um
+     - 1.952
+     - 3.79
+     - 6.23
+   * - Starving device and the array's diode 0.26 um long
+     - 1.969
+     - not run
+     - 6.39
+   * - Input 2/0.5 um
+     - 1.975 (61.08 fC)
+     - 3.75
+     - 6.04
+   * - Input 2/0.5 um, starving device 0.25/0.13 um
+     - 1.878 (61.07 fC)
+     - 3.85
+     - 6.21
+   * - Input 1.5/0.35 um
+     - 2.015 (60.51 fC)
+     - 3.59
+     - 5.80
+   * - Sense PMOS 0.45 um, and 0.6 um
+     - 1.922, 1.855
+     - 3.81, 3.92
+     - 6.12, 6.28
+   * - Input 1.5/0.35 um, sense PMOS 0.45 um
+     - 1.892 (60.46 fC)
+     - 3.66
+     - 5.89
+   * - Input 1.5/0.35 um, sense PMOS 0.6 um
+     - 1.819 (60.44 fC)
+     - 3.75
+     - 6.01
+   * - Input 2/0.25 um, sense PMOS 0.45 um
+     - 1.898 (60.68 fC)
+     - 3.60
+     - 5.76
+
+A weaker sense load or a weaker or stiffer starving device saves power only by
+slowing the chain. The shorter, wider input (same gate area) is more weakly
+inverted, so its current falls faster under the trip (0.44 uA against 0.64 uA
+100 mV under it) and its gm at the trip is higher, which also shortens the dead
+time. The wider sense PMOS reaches the buffer's threshold at a higher amp (0.54 V
+against 0.47 V), so the sense stage conducts over less of the ramp and the
+starving device carries 2.64 uA at the trip instead of 2.72 uA. Together they
+keep the dead time. We took the 1.5/0.35 um input with the 0.45 um sense PMOS;
+the 0.25 um input was faster still, but with a 0.25 um channel and 0.2 fC more
+at code 8, where the typical row has 1.4% left.
+
+As drawn and extracted, the events bench at tt reads 1.894 uW at code 6
+(60.46 fC) and 65.08 fC at code 8, and the spiking bench's dead time is 3.69,
+5.92, 4.81, 3.04 and 3.11 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot
+(against 3.71, 6.00, 4.88, 3.03 and 3.13 ns), with amp's wiring at 1.42 fF (own
+runs of commit 102191f). The first stage carries 2.42 to 2.89 uA at its trip on
+the schematic hillock. In the start-up deck, two runs at ff_cold then stopped
+with "timestep too small" where the amplifier first fires on the supply ramp,
+with the 1 ns step cap; at 0.5 ns every run completes.
+
+The co-simulation stopped the same way, at 6.27 us, with its 0.5 ns cap. Whole
+co-simulation runs at tt with caps of 0.45, 0.5, 0.55 and 0.6 ns (own runs) stopped
+at 32.8, 6.27 and 39.0 us and completed at 0.55 ns on the present pixel, and on
+the pixel of commit 0fa514b stopped at 94.1 and 21.4 us at 0.45 and 0.55 ns and
+completed at 0.5 and 0.6 ns. Every stop fell where the amplifier switches after
+a long step, so the earlier pixel passed at 0.5 ns by chance of its time grid.
+With a 0.25 ns cap the run took over 18 minutes and was stopped; with backward
+Euler a part run took 169 s to 6.6 us, against 44 s to 6.27 us with the
+second-order method. With the retry the co-simulation at tt completed at 0.55 ns
+in 17.5 minutes (own run), with the controller's code 5 against the model's 6.
+Codes 5 and 6 give 59.0 and 60.8 fC on the transistors at 200 nA, about one count
+either side of the target in a 64-spike window, so the two codes are close to a
+tie for the controller. The co-simulation now runs again with
+the next of 0.55, 0.6 and 0.45 ns when a run stops with "timestep too small",
+prints the cap that completed, and fails on any other error or when every cap
+stops.

@@ -29,7 +29,8 @@ candidate (cases G1 to G5). A further reviewer read that candidate, a local
 capacitive loop in the amplifier, before it was drawn, on the schematic at five
 corners (cases H1 to H8). None met
 the dead time with rows 2, 5 and 6 (design notes), so the chain was not changed
-and not drawn again. The plan was changed as each fix says; no
+and not drawn again. A later reading of the power row at the trimmed code gave
+P1. The plan was changed as each fix says; no
 limit was eased.
 
 The last column names what covers each case. Bench names are those of
@@ -519,3 +520,9 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
      - The count is checked, and the message names it; a copy that fires on
        the approach is read through the printed resolution.
      - spiking bench, ``tests/test_measure.py`` (ramp trips).
+   * - P1
+     - Row 6 was met at code 8 only; at code 6, nearest 60 fC, the typical
+       pixel took 2.036 uW.
+     - minor
+     - Input NMOS 1.5/0.35 um, sense PMOS 0.45 um: 1.894 uW at code 6.
+     - events bench, at the code nearest 60 fC.

@@ -97,6 +97,16 @@ def noise_table(folder):
                       "Charge noise (e rms)", "Of 60 fC (%)"], body)
 
 
+def power_note(folder):
+    figures = post_figures(folder, "events", "tt")
+    missing = [name for name in ("power_code", "power_charge_fc", "charge_fc") if name not in figures]
+    if missing:
+        raise RuntimeError(f"the events bench at tt printed no {', '.join(missing)}")
+    return (f"The supply power is taken at code {figures['power_code']:.0f}, where the typical "
+            f"pixel fires at {figures['power_charge_fc']:.2f} fC, the code nearest 60 fC on the "
+            f"extracted layout at tt; code 8 gives {figures['charge_fc']:.2f} fC there.\n")
+
+
 def parameters(figures):
     return model.Parameters(figures["q0_fc"] * 1e-15,
                             tuple(figures[f"dq{bit}_fc"] * 1e-15 for bit in range(model.BITS)),
@@ -298,6 +308,7 @@ def main(argv):
         ports=rst_table(["Port", "Direction", "Description"], [list(port) for port in PORTS]),
         corners=corner_table,
         results=results_table(specification, measured, listed, "keenspike"),
+        power=power_note(arguments.signoff),
         layout=results_table(layout_rows, layout_measured, listed, "pixel_layout"),
         trim_yield=yield_section(arguments.yield_records),
         noise=noise_table(arguments.signoff),
@@ -346,6 +357,7 @@ cases). A row whose status says
 pending is on the sign-off's pending list with its reason (below).
 
 {results}
+{power}
 Layout
 ------
 

@@ -76,6 +76,18 @@ breference 0 node i={current:g}*v(enable)/{{vdd}}
 """
 
 
+# Step caps, tried in turn. Where the amplifier switches after a long step ngspice
+# stops now and then with "timestep too small", at caps from 0.45 to 0.6 ns on the
+# pixel of commit 0fa514b as on the present one (design notes), and which spike it
+# stops at depends on the cap. A run that stops so is run again with the next cap;
+# a run that fails otherwise fails the bench.
+STEP_CAPS = (0.5e-9, 0.55e-9, 0.6e-9, 0.45e-9)
+
+
+def stopped_on_timestep(log):
+    return "timestep too small" in log.lower()
+
+
 def cosim():
     vdd = float(environment("SIGNOFF_VDD"))
     expected = model_code("cosim", vdd)
@@ -93,13 +105,22 @@ def cosim():
 
     # The run stops once done is high. The trim lines switch on the same clock edge
     # through the same bridges, so at the last sample they are as far past vdd/2 as done.
-    # A 0.5 ns step cap: with 1 ns the drawn pixel of the fixed trip stopped with
-    # "timestep too small" at 42 us, and with larger caps earlier pixels did too.
-    control = [f"stop when v(done) > {0.9 * vdd:g}", "tran 1n 110u 0 0.5n",
-               "wrdata cosim.txt v(done) v(trim0) v(trim1) v(trim2) v(trim3)"]
-    text = deck("cosim: trim controller against the transistor pixel", body, "\n".join(control),
-                current=0, static_code=False)
-    simulate("cosim", text)
+    for cap in STEP_CAPS:
+        control = [f"stop when v(done) > {0.9 * vdd:g}", f"tran 1n 110u 0 {cap:g}",
+                   "wrdata cosim.txt v(done) v(trim0) v(trim1) v(trim2) v(trim3)"]
+        text = deck("cosim: trim controller against the transistor pixel", body, "\n".join(control),
+                    current=0, static_code=False)
+        name = f"cosim_cap{cap * 1e12:.0f}ps"
+        try:
+            simulate(name, text)
+            break
+        except BenchError:
+            if not stopped_on_timestep((folder() / f"{name}.log").read_text()):
+                raise
+            print(f"{name}: timestep too small, next step cap", flush=True)
+    else:
+        raise BenchError(f"every step cap stopped with timestep too small: {STEP_CAPS}")
+    report("step_cap_ns", cap * 1e9)
 
     data = waveform.load(folder() / "cosim.txt", ["v(done)"])
     if data["v(done)"][-1] < vdd / 2:
