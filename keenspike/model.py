@@ -158,18 +158,24 @@ def report_parameters(parameters):
 # RATE BENCH
 
 def rate():
+    """Model against transistors at 100 nA at every code, since the trim can land on any."""
     vdd = float(environment("SIGNOFF_VDD"))
-    measured, leakage = fit_runs("model_fit", vdd, extra=[(CHECK_CODE, RATE_CURRENT)])
+    checks = [(code, RATE_CURRENT) for code in range(search.CODES)]
+    measured, leakage = fit_runs("model_fit", vdd, extra=checks)
     parameters = fit(measured, leakage)
     report_parameters(parameters)
     for (code, current), charge in sorted(measured.items()):
         report(f"charge_code{code}_{current * 1e9:g}na_fc", charge * 1e15)
 
-    transistors = RATE_CURRENT / measured[CHECK_CODE, RATE_CURRENT]
-    model = model_rate("model_rate", parameters, vdd, RATE_CURRENT, CHECK_CODE)
-    report("transistor_rate_mhz", transistors * 1e-6)
-    report("model_rate_mhz", model * 1e-6)
-    report("rate_error_pct", 100 * (model / transistors - 1))
+    errors = {}
+    for code, current in checks:
+        transistors = current / measured[code, current]
+        model = model_rate(f"model_rate_code{code}", parameters, vdd, current, code)
+        errors[code] = 100 * (model / transistors - 1)
+        report(f"rate_error_code{code}_pct", errors[code])
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    report("rate_error_worst_code", worst)
+    report("rate_error_pct", errors[worst])
 
 
 COMMANDS = {"rate": rate}

@@ -17,7 +17,7 @@ HOLD = "i(vhold)"
 
 # Run lengths and steps per current: the first spike, then at least three periods at
 # the largest charge that a mismatch sample gives (95 fC at 200 nA).
-RUNS = {REFERENCE_CURRENT: (0.2e-9, 2.2e-6), HIGH_CURRENT: (0.2e-9, 0.6e-6), 100e-9: (0.2e-9, 3.0e-6)}
+RUNS = {REFERENCE_CURRENT: (0.2e-9, 2.2e-6), HIGH_CURRENT: (0.2e-9, 0.6e-6), 100e-9: (0.2e-9, 3.8e-6)}
 
 # Node held at three levels above vreset over the lower two thirds of its 0.29 V swing.
 # A hold 50 mV under the replica's trip made six of ten mismatch samples fire at ss 27 C.
