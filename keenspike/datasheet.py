@@ -110,6 +110,7 @@ def power_note(folder):
 def parameters(figures):
     return model.Parameters(figures["q0_fc"] * 1e-15,
                             tuple(figures[f"dq{bit}_fc"] * 1e-15 for bit in range(model.BITS)),
+                            figures["curvature_fc"] * 1e-15, figures["dq12_fc"] * 1e-15,
                             figures["lost_time_ns"] * 1e-9, figures["leakage_pa"] * 1e-12)
 
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from keenspike import measure, search, waveform
 from keenspike.bench import BenchError, dispatch, environment, report
-from keenspike.transistors import (CHECK_CODE, FIT_CODES, HIGH_CURRENT, REFERENCE_CURRENT, fit_runs,
+from keenspike.transistors import (CHECK_CODE, FIT_CODES, HIGH_CURRENT, REFERENCE_CURRENT, charges, fit_runs,
                                    folder, model_osdi)
 
 BITS = 4
@@ -21,24 +21,32 @@ RATE_SPIKES = 40
 
 # PARAMETERS
 
+def terms(code):
+    """The charge's terms at a code: one, each trim bit, the code squared, bits 1 and 2 together."""
+    bits = [code >> bit & 1 for bit in range(BITS)]
+    return [1.0, *map(float, bits), float(code) ** 2, float(bits[1] * bits[2])]
+
+
 @dataclass(frozen=True)
 class Parameters:
-    q0: float      # C, charge per spike at code 0
-    dq: tuple      # C, added by trim bits 0 to 3
-    t_dead: float  # s
-    i_leak: float  # A, out of the node
+    q0: float         # C, charge per spike at code 0
+    dq: tuple         # C, added by trim bits 0 to 3
+    curvature: float  # C per unit squared, the code in units
+    dq12: float       # C, added when bits 1 and 2 are both set
+    t_dead: float     # s
+    i_leak: float     # A, out of the node
 
     def __post_init__(self):
-        values = (self.q0, *self.dq, self.t_dead, self.i_leak)
+        values = (self.q0, *self.dq, self.curvature, self.dq12, self.t_dead, self.i_leak)
         if len(self.dq) != BITS or not all(np.isfinite(value) for value in values):
-            raise ValueError(f"model parameters must be {BITS + 3} finite numbers, got {values}")
+            raise ValueError(f"model parameters must be {BITS + 5} finite numbers, got {values}")
         if self.t_dead < 0:
             raise ValueError(f"dead time must not be negative, got {self.t_dead:g} s")
         if min(self.charge(code) for code in range(search.CODES)) <= 0:
             raise ValueError("the charge per spike must be positive at every code")
 
     def charge(self, code):
-        return self.q0 + sum(self.dq[bit] for bit in range(BITS) if code >> bit & 1)
+        return float(np.dot(terms(code), [self.q0, *self.dq, self.curvature, self.dq12]))
 
     def rate(self, current, code):
         """Spike rate of the model's equation, without the smooth clamp's rounding."""
@@ -50,13 +58,14 @@ class Parameters:
         return (self.charge(search.TOP_CODE) - self.q0) / search.TOP_CODE
 
     def weight_error(self):
-        """Largest departure of a trim group from its binary weight, as a fraction."""
-        return max(abs(self.dq[bit] / ((1 << bit) * self.lsb()) - 1) for bit in range(BITS))
+        """Largest departure of a trim group's charge from its binary share of the groups' total."""
+        unit = sum(self.dq) / search.TOP_CODE
+        return max(abs(self.dq[bit] / ((1 << bit) * unit) - 1) for bit in range(BITS))
 
     def card(self, name, vdd):
         return (f".model {name} keenspike_pixel q0={self.q0:.6e} dq0={self.dq[0]:.6e} dq1={self.dq[1]:.6e}"
-                f" dq2={self.dq[2]:.6e} dq3={self.dq[3]:.6e} t_dead={self.t_dead:.6e}"
-                f" i_leak={self.i_leak:.6e} vdd={vdd:g}")
+                f" dq2={self.dq[2]:.6e} dq3={self.dq[3]:.6e} curvature={self.curvature:.6e}"
+                f" dq12={self.dq12:.6e} t_dead={self.t_dead:.6e} i_leak={self.i_leak:.6e} vdd={vdd:g}")
 
 
 def fit(charges, leakage):
@@ -65,11 +74,10 @@ def fit(charges, leakage):
     charges holds the charge per spike (input current over rate) at
     (code, current) for the codes of FIT_CODES at the reference current and for
     CHECK_CODE at the high current. With I the input less the leakage,
-    I / rate = Q + I T, so the two currents at code 8 give T. Bits 0 to 2 are
-    each group's step up from code 8, and bit 3 the step from code 7 to code 8,
-    so that the model holds codes 7 and 8 exactly. The charge per code is
-    concave (its step falls from about 2.7 fC at code 0 to 1.5 fC at code 15),
-    so groups taken from code 0 overstate the middle codes, where the trim lands.
+    I / rate = Q + I T, so the two currents at code 8 give T. The charges at the
+    reference current, less I T, then fix Q by least squares over the codes of
+    FIT_CODES, with the terms of terms(): q0, a charge for each trim group, a
+    curvature in the code squared and a term for bits 1 and 2 together.
     """
     def intrinsic(code, current):
         if (code, current) not in charges:
@@ -82,10 +90,12 @@ def fit(charges, leakage):
     t_dead = ((intrinsic(CHECK_CODE, HIGH_CURRENT) - intrinsic(CHECK_CODE, REFERENCE_CURRENT))
               / (HIGH_CURRENT - REFERENCE_CURRENT))
     reference = REFERENCE_CURRENT - leakage
-    q = {code: intrinsic(code, REFERENCE_CURRENT) - reference * t_dead for code in FIT_CODES}
-    low = tuple(q[8 + (1 << bit)] - q[8] for bit in range(BITS - 1))
-    q0 = q[7] - sum(low)
-    return Parameters(q0, (*low, q[8] - q0), t_dead, leakage)
+    matrix = np.array([terms(code) for code in FIT_CODES])
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError(f"the codes {FIT_CODES} do not fix every term of the charge")
+    measured = [intrinsic(code, REFERENCE_CURRENT) - reference * t_dead for code in FIT_CODES]
+    q0, *dq, curvature, dq12 = np.linalg.lstsq(matrix, measured, rcond=None)[0]
+    return Parameters(float(q0), tuple(map(float, dq)), float(curvature), float(dq12), t_dead, leakage)
 
 
 # MODEL RUNS
@@ -149,6 +159,8 @@ def report_parameters(parameters):
     report("q0_fc", parameters.q0 * 1e15)
     for bit in range(BITS):
         report(f"dq{bit}_fc", parameters.dq[bit] * 1e15)
+    report("curvature_fc", parameters.curvature * 1e15)
+    report("dq12_fc", parameters.dq12 * 1e15)
     report("lost_time_ns", parameters.t_dead * 1e9)  # T from two currents, as spiking.lost_time_ns
     report("leakage_pa", parameters.i_leak * 1e12)
     report("lsb_pct", 100 * parameters.lsb() / parameters.charge(8))
@@ -160,10 +172,12 @@ def report_parameters(parameters):
 def rate():
     """Model against transistors at 100 nA at every code, since the trim can land on any."""
     vdd = float(environment("SIGNOFF_VDD"))
-    checks = [(code, RATE_CURRENT) for code in range(search.CODES)]
-    measured, leakage = fit_runs("model_fit", vdd, extra=checks)
+    measured, leakage = fit_runs("model_fit", vdd)
     parameters = fit(measured, leakage)
     report_parameters(parameters)
+
+    checks = [(code, RATE_CURRENT) for code in range(search.CODES)]
+    measured.update(charges("model_check", checks, vdd))
     for (code, current), charge in sorted(measured.items()):
         report(f"charge_code{code}_{current * 1e9:g}na_fc", charge * 1e15)
 

@@ -10,14 +10,31 @@ from keenspike.bench import PULSE, BenchError, environment
 REFERENCE_CURRENT = 200e-9
 HIGH_CURRENT = 1e-6
 CHECK_CODE = 8
-# The two middle codes, and bits 0 to 2 added to code 8, where the trim lands.
-FIT_CODES = (7, 8, 9, 10, 12)
+# Both ends of the range, the codes where the trim lands at the corners, and code 8,
+# which also gives the dead time. Eight codes for the seven terms of the charge.
+FIT_CODES = (0, 2, 5, 6, 8, 9, 12, 15)
 OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 HOLD = "i(vhold)"
 
-# Run lengths and steps per current: the first spike, then at least three periods at
-# the largest charge that a mismatch sample gives (95 fC at 200 nA).
+# Steps and longest run per current: the first spike, then at least three periods at
+# the largest charge that a mismatch sample gives (95 fC at 200 nA). A run ends at
+# its fourth spike (SPIKE_COUNTER), so most end well before.
 RUNS = {REFERENCE_CURRENT: (0.2e-9, 2.2e-6), HIGH_CURRENT: (0.2e-9, 0.6e-6), 100e-9: (0.2e-9, 3.8e-6)}
+SPIKES = 4
+
+SPIKE_COUNTER = """
+* SPIKE COUNTER
+* A ripple count of the pulse's rising edges: spikes_done rises at the fourth, and
+* the run stops there. The stop reads a saved vector, so spikes_done is saved.
+aspikes_in [xpixel.pulse] [pulse_d] spikes_in
+aspike0 spike0_b pulse_d null null spike0 spike0_b spikes_flop
+aspike1 spike1_b spike0_b null null spike1 spike1_b spikes_flop
+aspike2 spike2_b spike1_b null null spike2 spike2_b spikes_flop
+aspikes_out [spike2] [spikes_done] spikes_out
+.model spikes_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model spikes_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model spikes_out dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
+"""
 
 # Node held at three levels above vreset over the lower two thirds of its 0.29 V swing.
 # A hold 50 mV under the replica's trip made six of ten mismatch samples fire at ss 27 C.
@@ -137,20 +154,24 @@ def simulate(name, text):
 # CHARGE PER SPIKE
 
 def run_lines(output, code, current):
-    """Control lines for one spiking run; the run keeps its mismatch sample."""
+    """Control lines for one spiking run, which ends at its fourth spike; the run keeps its mismatch sample.
+
+    A stop set before the reset does not act, so each run sets its own and deletes it.
+    """
     if current not in RUNS:
         raise BenchError(f"no run length is set for {current:g} A")
     step, stop = RUNS[current]
     return [f"alterparam code={code}", f"alterparam iin={current:g}", "alterparam hold_resistance=1e15",
-            "reset", f"tran {step:g} {stop:g}", f"wrdata {output} v(xpixel.pulse)"]
+            "reset", "stop when v(spikes_done) > 0.5", f"tran {step:g} {stop:g}", "delete all",
+            f"wrdata {output} v(xpixel.pulse)"]
 
 
 def charge_from(output, current, vdd):
     """Input current times the mean period, from the first spike on."""
     data = waveform.load(folder() / output, [PULSE])
     rises = measure.crossings(data["time"], data[PULSE], vdd / 2, "rise")
-    if rises.size < 4:
-        raise BenchError(f"{output}: {rises.size} spikes, at least four are needed")
+    if rises.size < SPIKES:
+        raise BenchError(f"{output}: {rises.size} spikes, at least {SPIKES} are needed")
     return measure.charge_per_spike(current, measure.mean_period(rises, skip=0))
 
 
@@ -159,8 +180,8 @@ def charges(name, runs, vdd, temperature=None):
     control = []
     for code, current in runs:
         control += run_lines(f"{name}_{code}_{current:g}.txt", code, current)
-    simulate(name, deck(f"{name}: charge per spike", ".save v(xpixel.pulse)", "\n".join(control),
-                        temperature=temperature))
+    body = SPIKE_COUNTER + ".save v(xpixel.pulse) v(spikes_done)"
+    simulate(name, deck(f"{name}: charge per spike", body, "\n".join(control), temperature=temperature))
     return {(code, current): charge_from(f"{name}_{code}_{current:g}.txt", current, vdd)
             for code, current in runs}
 
@@ -202,7 +223,7 @@ def fit_runs(name, vdd, temperature=None, extra=()):
         control += run_lines(f"{name}_{code}_{current:g}.txt", code, current)
     control += leakage_lines(f"{name}_leakage.txt")
     simulate(name, deck(f"{name}: transistor runs for the pixel model",
-                        LEAKAGE_HOLD + f".save v(xpixel.pulse) {HOLD}", "\n".join(control),
+                        SPIKE_COUNTER + LEAKAGE_HOLD + f".save v(xpixel.pulse) v(spikes_done) {HOLD}", "\n".join(control),
                         temperature=temperature))
     measured = {(code, current): charge_from(f"{name}_{code}_{current:g}.txt", current, vdd)
                 for code, current in runs}

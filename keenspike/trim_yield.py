@@ -17,9 +17,10 @@ TARGET_FC = 60.0
 TOLERANCE = 0.03
 VDD = 1.2  # the trim is specified at 1.2 V and 27 C at every process corner
 CONTROLLER_TARGET = 1024
-FIGURES = ("q0_fc", "dq0_fc", "dq1_fc", "dq2_fc", "dq3_fc", "lost_time_ns", "leakage_pa")
+FIGURES = ("q0_fc", "dq0_fc", "dq1_fc", "dq2_fc", "dq3_fc", "curvature_fc", "dq12_fc", "lost_time_ns",
+           "leakage_pa")
 SCALES = {"q0_fc": 1e-15, "dq0_fc": 1e-15, "dq1_fc": 1e-15, "dq2_fc": 1e-15, "dq3_fc": 1e-15,
-          "lost_time_ns": 1e-9, "leakage_pa": 1e-12}
+          "curvature_fc": 1e-15, "dq12_fc": 1e-15, "lost_time_ns": 1e-9, "leakage_pa": 1e-12}
 
 DECK = """trim yield: controller against the pixel model, {corner} draw {draw}
 {card}
@@ -101,6 +102,8 @@ def draws(samples, count, seed):
             result.append(model.Parameters(
                 values["q0_fc"] * SCALES["q0_fc"],
                 tuple(values[f"dq{bit}_fc"] * SCALES[f"dq{bit}_fc"] for bit in range(model.BITS)),
+                values["curvature_fc"] * SCALES["curvature_fc"],
+                values["dq12_fc"] * SCALES["dq12_fc"],
                 max(values["lost_time_ns"], 0.0) * SCALES["lost_time_ns"],
                 values["leakage_pa"] * SCALES["leakage_pa"]))
         except ValueError:
@@ -140,9 +143,10 @@ def run_draw(folder, corner, draw, parameters, vvp):
 
 
 def getattr_figure(parameters, name):
-    if name.startswith("dq"):
+    if name.startswith("dq") and name[2].isdigit() and name[3] == "_":
         return parameters.dq[int(name[2])] / SCALES[name]
-    attribute = {"q0_fc": "q0", "lost_time_ns": "t_dead", "leakage_pa": "i_leak"}[name]
+    attribute = {"q0_fc": "q0", "curvature_fc": "curvature", "dq12_fc": "dq12", "lost_time_ns": "t_dead",
+                 "leakage_pa": "i_leak"}[name]
     return getattr(parameters, attribute) / SCALES[name]
 
 

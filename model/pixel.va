@@ -16,6 +16,8 @@ module keenspike_pixel(node, trim0, trim1, trim2, trim3, req, vss);
     parameter real dq1 = 4.8e-15;               // C, trim bit 1
     parameter real dq2 = 9.6e-15;               // C, trim bit 2
     parameter real dq3 = 19.2e-15;              // C, trim bit 3
+    parameter real curvature = 0.0;             // C per unit squared, the code in units
+    parameter real dq12 = 0.0;                  // C, trim bits 1 and 2 together
 
     // INPUT AND RATE
     parameter real t_dead = 5e-9 from [0:inf);       // s, lost per spike
@@ -30,14 +32,16 @@ module keenspike_pixel(node, trim0, trim1, trim2, trim3, req, vss);
     parameter integer points_per_spike = 4 from [3:inf);  // time points per period, each half holds one
 
     real i_in, i_net, i_eff;
-    real bit0, bit1, bit2, bit3, charge, smallest_charge;
+    real bit0, bit1, bit2, bit3, code_units, charge, smallest_charge;
     real rate, armed, sharpness, grid, lag;
 
     analog begin
         // PARAMETER CHECK
-        smallest_charge = q0 + min(dq0, 0.0) + min(dq1, 0.0) + min(dq2, 0.0) + min(dq3, 0.0);
+        // A bound under the charge at every code.
+        smallest_charge = q0 + min(dq0, 0.0) + min(dq1, 0.0) + min(dq2, 0.0) + min(dq3, 0.0)
+                          + 225.0 * min(curvature, 0.0) + min(dq12, 0.0);
         if (smallest_charge <= 0)
-            $fatal(1, "keenspike_pixel: charge per spike %g C at the smallest code, it must be positive",
+            $fatal(1, "keenspike_pixel: charge per spike can fall to %g C, it must stay positive",
                    smallest_charge);
 
         // INPUT
@@ -54,7 +58,9 @@ module keenspike_pixel(node, trim0, trim1, trim2, trim3, req, vss);
         bit1 = 0.5 * (1.0 + tanh((V(trim1, vss) - vdd / 2) / trim_width));
         bit2 = 0.5 * (1.0 + tanh((V(trim2, vss) - vdd / 2) / trim_width));
         bit3 = 0.5 * (1.0 + tanh((V(trim3, vss) - vdd / 2) / trim_width));
-        charge = q0 + bit0 * dq0 + bit1 * dq1 + bit2 * dq2 + bit3 * dq3;
+        code_units = bit0 + 2.0 * bit1 + 4.0 * bit2 + 8.0 * bit3;
+        charge = q0 + bit0 * dq0 + bit1 * dq1 + bit2 * dq2 + bit3 * dq3 + curvature * code_units * code_units
+                 + dq12 * bit1 * bit2;
 
         // RATE AND PHASE
         rate = i_eff / (charge + i_eff * t_dead);

@@ -14,12 +14,14 @@ SOURCE = ROOT / "model" / "pixel.va"
 VDD = 1.2
 Q0 = 40.6e-15
 DQ = (2.4e-15, 4.8e-15, 9.6e-15, 19.2e-15)
+CURVATURE = -0.03e-15
+DQ12 = -0.8e-15
 T_DEAD = 5e-9
 I_LEAK = 50e-12
 I_SMOOTH = 1e-12
 R_INPUT = 1e3
 CARD = (f".model pixel keenspike_pixel q0={Q0:g} dq0={DQ[0]:g} dq1={DQ[1]:g} dq2={DQ[2]:g} dq3={DQ[3]:g}"
-        f" t_dead={T_DEAD:g} i_leak={I_LEAK:g} i_smooth={I_SMOOTH:g} r_input={R_INPUT:g} vdd={VDD:g}")
+        f" curvature={CURVATURE:g} dq12={DQ12:g} t_dead={T_DEAD:g} i_leak={I_LEAK:g} i_smooth={I_SMOOTH:g} r_input={R_INPUT:g} vdd={VDD:g}")
 
 RATE_TOLERANCE = 2e-3
 SETTLE_SPIKES = 4  # periods dropped while the time points find the phase grid
@@ -28,7 +30,8 @@ SETTLE_SPIKES = 4  # periods dropped while the time points find the phase grid
 # EXPECTED FIGURES
 
 def charge(code):
-    return Q0 + sum(DQ[bit] for bit in range(4) if code >> bit & 1)
+    both = (code >> 1 & 1) * (code >> 2 & 1)
+    return Q0 + sum(DQ[bit] for bit in range(4) if code >> bit & 1) + CURVATURE * code ** 2 + DQ12 * both
 
 
 def effective_current(current):
@@ -99,7 +102,7 @@ def steady_rate(osdi, folder, current, code, spikes, expected):
 # RATE
 
 @pytest.mark.parametrize("current", [10e-9, 200e-9, 1e-6])
-@pytest.mark.parametrize("code", [5, 10])
+@pytest.mark.parametrize("code", [5, 6, 10])
 def test_rate_follows_charge_and_dead_time(osdi, tmp_path, current, code):
     expected = rate(current, code)
     edges, measured = steady_rate(osdi, tmp_path, current, code, 30, expected)
@@ -186,6 +189,7 @@ def test_code_change_mid_run(osdi, tmp_path):
 @pytest.mark.parametrize("change, message", [
     ("q0=-40.6e-15", "out of bounds"),
     ("dq3=-60e-15", "charge per spike"),
+    ("curvature=-0.3e-15", "charge per spike"),
     ("i_smooth=0", "out of bounds"),
 ])
 def test_garbled_parameter_is_refused(osdi, tmp_path, change, message):
