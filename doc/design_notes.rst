@@ -1137,3 +1137,49 @@ tie for the controller. The co-simulation now runs again with
 the next of 0.55, 0.6 and 0.45 ns when a run stops with "timestep too small",
 prints the cap that completed, and fails on any other error or when every cap
 stops.
+
+Model over the trim codes
+-------------------------
+
+The model bench compared the model with the transistors at code 8 only, which
+its fit held exactly. Compared at every code at 100 nA, the model fitted about
+code 8 (groups from codes 7, 8, 9, 10 and 12) read -3.05% at code 0 at ss_hot
+and -2.73 to -2.88% at code 0 at the other corners (own runs of the model bench
+on commit 52f69a7). In the trim bench of the same circuits one ss_cold sample
+landed at 61.82 fC against 61.8 fC: the model put code 5 at 61.11 fC and code 4
+at 58.78 fC, where the transistors gave 61.82 and 59.30 fC.
+
+Runs of all sixteen codes at 200 nA (own runs, extracted pixel of commit
+62784ea at the five corners and six trim samples, and the schematic at tt) show
+two things. The schematic's steps fall smoothly from 2.18 fC (code 0 to 1) to
+1.79 fC (code 14 to 15), and groups plus a term in the code squared follow it
+within 0.02 fC. We have still not isolated the cause of this curvature. The extracted
+steps are irregular (2.45, 2.25 and 1.76 fC from codes 3, 4 and 5 at tt, 2.52 fC
+from 7 to 8) with the same pattern at every corner and sample. The extraction
+couples the groups' bottom plates to one another (3.3 fF between the two- and
+four-unit groups, 3.8 fF between the four- and eight-unit groups), and a
+floating plate takes part of that coupling as node capacitance only while the
+other group is on. With the curvature taken, what is left is mostly a charge
+for bits 1 and 2 both set (-0.80 fC on the sixteen-code run at tt).
+
+The model's charge per spike is now q0, each set group's charge, a curvature
+times the code squared and a charge for bits 1 and 2 together, fitted by least
+squares over codes 0, 2, 5, 6, 8, 9, 12 and 15 at 200 nA. Over the eleven
+sixteen-code runs this leaves at most 0.18 fC, and 0.11 fC over codes 3 to 9,
+where the trim lands. Groups and curvature alone left 0.35 fC with all sixteen
+codes and 0.47 fC with nine. The code set was chosen on those eleven runs among
+sets of eight that hold codes 0, 8 and 15.
+
+The fit needs eight runs at 200 nA against five, and the model bench sixteen at
+100 nA. Each charge run now stops at its fourth spike, counted by XSPICE flip-
+flops on the pulse, so the fit takes about 110 s a sample and the model bench
+about 7 minutes a corner at tt (own runs). With the new fit the model bench
+reads -0.30 to -0.31% at worst, at code 13, at every corner, the trim bench
+58.86 to 60.91 fC over its thirty samples, the drift bench 0.006 to 0.064% and
+the co-simulation a code offset of -1 (own runs of the fit before the
+fourth-spike stop; the model bench at tt with the stop reads the same within
+0.001%). The trim weights now compare each group's
+charge with its binary share of the four groups' total, since the curvature is
+not a group's: 3.97 to 4.81%. The mean step is the model's charge from code 0 to
+15 over fifteen codes, 3.07% of code 8's charge at ff_hot against the project's
+3% floor.

@@ -30,7 +30,7 @@ capacitive loop in the amplifier, before it was drawn, on the schematic at five
 corners (cases H1 to H8). None met
 the dead time with rows 2, 5 and 6 (design notes), so the chain was not changed
 and not drawn again. A later reading of the power row at the trimmed code gave
-P1. The plan was changed as each fix says; no
+P1, and of the model rate at every trim code P2. The plan was changed as each fix says; no
 limit was eased.
 
 The last column names what covers each case. Bench names are those of
@@ -526,3 +526,9 @@ specification, which ``signoff run`` applies to a row unless the row names fewer
      - minor
      - Input NMOS 1.5/0.35 um, sense PMOS 0.45 um: 1.894 uW at code 6.
      - events bench, at the code nearest 60 fC.
+   * - P2
+     - Fitted about code 8, the model ran 3.05% slow at code 0 at ss_hot; one
+       ss_cold trim sample landed at 61.82 fC.
+     - minor
+     - Curvature and bits-1-and-2 terms, fitted over eight codes: within 0.31%.
+     - model bench at every code; trim bench.

@@ -107,6 +107,17 @@ def power_note(folder):
             f"extracted layout at tt; code 8 gives {figures['charge_fc']:.2f} fC there.\n")
 
 
+def model_note(folder):
+    worst = []
+    for corner in CORNERS:
+        figures = bench_figures(folder, "model", corner)
+        if "rate_error_worst_code" not in figures or "rate_error_pct" not in figures:
+            raise RuntimeError(f"the model bench at {corner} printed no worst code")
+        worst.append(f"{figures['rate_error_pct']:.2f}% at code {figures['rate_error_worst_code']:.0f} ({corner})")
+    return ("The model rate is compared with the extracted layout at 100 nA at all sixteen trim codes, and "
+            "the row gives the largest error: " + ", ".join(worst) + ".\n")
+
+
 def parameters(figures):
     return model.Parameters(figures["q0_fc"] * 1e-15,
                             tuple(figures[f"dq{bit}_fc"] * 1e-15 for bit in range(model.BITS)),
@@ -310,6 +321,7 @@ def main(argv):
         corners=corner_table,
         results=results_table(specification, measured, listed, "keenspike"),
         power=power_note(arguments.signoff),
+        model=model_note(arguments.signoff),
         layout=results_table(layout_rows, layout_measured, listed, "pixel_layout"),
         trim_yield=yield_section(arguments.yield_records),
         noise=noise_table(arguments.signoff),
@@ -359,6 +371,7 @@ pending is on the sign-off's pending list with its reason (below).
 
 {results}
 {power}
+{model}
 Layout
 ------
 
@@ -402,9 +415,10 @@ Trim yield
 ----------
 
 The controller (RTL through d_cosim, a window of 1024 expected spikes) trims
-the model over draws whose charge per trim group, dead time and leakage follow
-the mean and covariance of the trim bench's ten extracted-layout mismatch
-samples at that corner (1.2 V and 27 C). The trimmed charge is the model's charge per
+the model over draws whose parameters (base charge, charge per trim group,
+curvature, the term for bits 1 and 2, dead time and leakage) follow the mean
+and covariance of the trim bench's ten extracted-layout mismatch samples at that
+corner (1.2 V and 27 C). The trimmed charge is the model's charge per
 spike at 200 nA at the controller's code.
 
 {trim_yield}
