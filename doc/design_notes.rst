@@ -1183,3 +1183,12 @@ charge with its binary share of the four groups' total, since the curvature is
 not a group's: 3.97 to 4.81%. The mean step is the model's charge from code 0 to
 15 over fifteen codes, 3.07% of code 8's charge at ff_hot against the project's
 3% floor.
+
+The clean-clone CI run of commit 55c521f took 49.9 minutes on 8 cores: the
+specification's rows 31.2 minutes and the planted faults 17.8 minutes. The
+co-simulation, the longest bench (15.9 minutes with its step caps), started only
+at 15.3 minutes, once the spiking, events, start-up and thirty trim runs ahead of
+it in the rows' order had gone through, and the trim bank's planted fault reran
+the whole model bench at five corners, two at a time. The rows on the trim step
+and groups now read a command bench of their own, ``model_fit``, which runs the
+fit alone, so the fault reruns about 2 minutes a corner instead of 6 to 9.

@@ -27,6 +27,7 @@ SOURCES = {
     "drift": "extracted layout, code from the model",
     "cosim": "extracted layout and RTL, against the model's code",
     "model": "model fitted to the extracted layout",
+    "model_fit": "model fitted to the extracted layout",
     "hillock_block": "schematic",
     "noise": "estimate from .noise, schematic first stage on the extracted node",
     "controller": "RTL",

@@ -192,7 +192,16 @@ def rate():
     report("rate_error_pct", errors[worst])
 
 
-COMMANDS = {"rate": rate}
+# FIT BENCH
+
+def fit_only():
+    """The model's parameters alone, for the rows on the trim groups; the rate bench's checks take far longer."""
+    vdd = float(environment("SIGNOFF_VDD"))
+    measured, leakage = fit_runs("model_fit", vdd)
+    report_parameters(fit(measured, leakage))
+
+
+COMMANDS = {"rate": rate, "fit": fit_only}
 
 
 if __name__ == "__main__":
