@@ -222,8 +222,8 @@ def fit_runs(name, vdd, temperature=None, extra=()):
     for code, current in runs:
         control += run_lines(f"{name}_{code}_{current:g}.txt", code, current)
     control += leakage_lines(f"{name}_leakage.txt")
-    simulate(name, deck(f"{name}: transistor runs for the pixel model",
-                        SPIKE_COUNTER + LEAKAGE_HOLD + f".save v(xpixel.pulse) v(spikes_done) {HOLD}", "\n".join(control),
+    body = SPIKE_COUNTER + LEAKAGE_HOLD + f".save v(xpixel.pulse) v(spikes_done) {HOLD}"
+    simulate(name, deck(f"{name}: transistor runs for the pixel model", body, "\n".join(control),
                         temperature=temperature))
     measured = {(code, current): charge_from(f"{name}_{code}_{current:g}.txt", current, vdd)
                 for code, current in runs}
